@@ -1,0 +1,40 @@
+Cloak-Rail clamp current during a 100 us power-up ramp, and after test exit
+* ==========================================================================
+* ramp.sp     Peak clamp channel current on a 0 to 3.63 V ramp
+* ==========================================================================
+
+.include ../cells/cr_core.spice
+.include ../cells/cloak_rail.spice
+
+* ---- plain power-up, VDD18 already up, TEST low ------------------------------------------
+VA33   a33s  0     pwl(0 0 20u 0 120u {vdd})
+VA18   a18   0     {vdd18}
+RA33   a33s  a33   1
+RAT    atest 0     1k
+XDUTA  a33   0     a18   atest  cloak_rail
+
+* ---- test exit, then power-up -------------------------------------------------------------
+* The tester holds the rail at 0.2 V with TEST high, lowers TEST at 40 us,
+* and starts the ramp 20 us later. The clamp gates must be back at rest.
+VB33   b33s  0     pwl(0 0.2 60u 0.2 160u {vdd})
+VB18   b18   0     {vdd18}
+VBT    btsts 0     pwl(0 0 5u 0 5.01u {vdd18} 40u {vdd18} 40.01u 0)
+RB33   b33s  b33   0.1
+RBT    btsts btest 50
+XDUTB  b33   0     b18   btest  cloak_rail
+
+* ---- run -------------------------------------------------------------------------------
+* Clamp current is the channel current of MN_BOT, read in the SC wire load.
+.save v(a33) v(b33) @r.xduta.rbuss[i] @r.xdutb.rbuss[i]
+.tran 100n 200u 0 500n
+.control
+run
+let clamp_a = 1e6*@r.xduta.rbuss[i]
+let clamp_b = 1e6*@r.xdutb.rbuss[i]
+meas tran ipwr_ua  max clamp_a from=20u to=200u
+meas tran iexit_ua max clamp_b from=60u to=200u
+meas tran itest_ua max clamp_b from=5u  to=40u
+let iclamp_ua = max(ipwr_ua, iexit_ua)
+print iclamp_ua
+.endc
+.end

@@ -1,0 +1,36 @@
+* ==========================================================================
+* cloak_rail.spice     Cloak-Rail power-rail ESD clamp, top level
+* ==========================================================================
+
+.subckt cloak_rail VDD33 VSS VDD18 TEST
+
+XCORE  vdd33c  vmid  vssc  sc  gt  gb  blku  blkl  cr_core
+XTSW   VDD18   TEST  vmid  gt  gb  blku  blkl  VSS  cr_testsw
+
+* ---- rail bus and core straps --------------------------------------------------
+* Kit metal resistors as estimated wire loads, met4 at 0.046 Ohm/sq. The
+* bus is 0.11 Ohm a side (0.22 Ohm budget), each strap 0.05 Ohm (0.1 Ohm
+* budget with the VMID strap folded in). MN_BOT sources (sc) and the
+* substrate taps (vssc) meet only at the VSS pin.
+RBUSV   VDD33   busv    sky130_fd_pr__res_generic_m4  w=50  l=120
+RSTRV   busv    vdd33c  sky130_fd_pr__res_generic_m4  w=50  l=54
+RSTRS   sc      bussc   sky130_fd_pr__res_generic_m4  w=50  l=54
+RBUSS   bussc   VSS     sky130_fd_pr__res_generic_m4  w=50  l=120
+RTAP    vssc    VSS     sky130_fd_pr__res_generic_m4  w=10  l=50
+
+* ---- well and deep n-well junctions ----------------------------------------------
+* Drawn-area estimates. Extraction drops these diodes, so they stay here.
+* DNW under the upper clamp row and the upper-half NMOS, tied to VMID
+XJDN    vssc  vmid    sky130_fd_pr__model__parasitic__diode_ps2dn  area=5200  perim=300
+* upper-half PMOS n-wells at VDD33
+XJNWU   vssc  vdd33c  sky130_fd_pr__model__parasitic__diode_pd2nw  area=900   perim=160
+* lower-half PMOS n-wells at VMID
+XJNWL   vssc  vmid    sky130_fd_pr__model__parasitic__diode_pd2nw  area=900   perim=160
+* test switch wells: VDD18, and the gate nets that the switches drive
+XJN18   VSS   VDD18   sky130_fd_pr__model__parasitic__diode_pd2nw  area=120   perim=60
+XJNGT   VSS   gt      sky130_fd_pr__model__parasitic__diode_pd2nw  area=15    perim=16
+XJNGB   VSS   gb      sky130_fd_pr__model__parasitic__diode_pd2nw  area=15    perim=16
+XJNBU   VSS   blku    sky130_fd_pr__model__parasitic__diode_pd2nw  area=15    perim=16
+XJNBL   VSS   blkl    sky130_fd_pr__model__parasitic__diode_pd2nw  area=15    perim=16
+
+.ends cloak_rail

@@ -1,0 +1,36 @@
+* ==========================================================================
+* cr_driver.spice     Two-stage clamp gate driver for one half
+* ==========================================================================
+
+.subckt cr_driver VH VL IN OUT BLK
+
+* ---- second inverter ----------------------------------------------------------
+XP2   mid  IN   VH  VH  sky130_fd_pr__pfet_01v8  w=24.0  l=0.25  ad=6.96  as=6.96  pd=48.58  ps=48.58
+XN2   mid  IN   VL  VL  sky130_fd_pr__nfet_01v8  w=12.0  l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+* ---- output stage -------------------------------------------------------------
+* pull-up charges about 9 pF of clamp gate in 1 ns with half the rail
+XP3   pull  mid  VH    well  sky130_fd_pr__pfet_01v8  w=240  l=0.25  nf=16  ad=34.8  as=34.8  pd=76.6  ps=76.6
+* Series device with its gate on BLK. In test mode BLK rises to VDD18, so the
+* output stage can't conduct from the lifted gate back into a dead VH.
+XPS   OUT   BLK  pull  well  sky130_fd_pr__pfet_01v8  w=240  l=0.25  nf=16  ad=34.8  as=34.8  pd=76.6  ps=76.6
+* holds the clamp gate at VL against the coupling MIM on a 1 ns supply step
+XN3   OUT   mid  VL    VL    sky130_fd_pr__nfet_01v8  w=80   l=0.15  nf=8   ad=11.6  as=11.6  pd=27.3  ps=27.3
+
+* ---- BLK hold ---------------------------------------------------------------------
+* Holds BLK at VL whenever VH is up, against the series gate's coupling in a
+* zap. With VH dead in test mode it lets go, so the test switch can lift BLK.
+XNB   BLK   VH   VL    VL    sky130_fd_pr__nfet_01v8  w=4.0  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ---- output well at max(VH, OUT) ----------------------------------------------
+XPW1  well  OUT  VH    well  sky130_fd_pr__pfet_01v8  w=1.0  l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XPW2  well  VH   OUT   well  sky130_fd_pr__pfet_01v8  w=1.0  l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* The cell has no substrate port, so this well's junction to the substrate
+* (about 400 um2, 40 fF, never forward biased) is not modelled.
+
+* ---- coupling -------------------------------------------------------------------
+* Lifts OUT with VH on a fast edge, so the clamp conducts before the
+* inverters have headroom in an unpowered zap.
+XCC   VH   OUT  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+
+.ends cr_driver
