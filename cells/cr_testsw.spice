@@ -15,10 +15,8 @@ XRPD  tin    VSS    VSS    sky130_fd_pr__res_high_po  w=0.35  l=431
 
 * ---- inverter between dropped rails -------------------------------------------------
 * Diode drops at the inverter's leakage keep testb inside VDD18 and VSS,
-* so the pull-up gates never see the whole supply. The upper diode is long
-* and narrow for a larger drop, which leaves the idle pull-ups a little
-* leakage to keep pgb and pbl off VSS.
-XDP   phigh  phigh  VDD18  VDD18  sky130_fd_pr__pfet_01v8  w=0.42  l=8.0  ad=0.12  as=0.12  pd=1.42  ps=1.42
+* so the pull-up gates never see the whole supply.
+XDP   phigh  phigh  VDD18  VDD18  sky130_fd_pr__pfet_01v8  w=2.0   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 XDN   nlow   nlow   VSS    VSS    sky130_fd_pr__nfet_01v8  w=2.0   l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 * PMOS in its own n-well at phigh
 XPI   testb  tin    phigh  phigh  sky130_fd_pr__pfet_01v8  w=2.0   l=0.25 ad=0.58  as=0.58  pd=4.58  ps=4.58

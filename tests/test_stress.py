@@ -2,6 +2,7 @@
 # test_stress.py     Checks of the device stress figures and errors
 # ==========================================================================
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -157,9 +158,15 @@ def test_last_transient_plot(tmp_path):
 # ngspice run
 # ==========================================================================
 
-def test_ngspice_inverter():
-    raw = CASES / "inverter.raw"
-    result = run("--raw", raw, "--listing", CASES / "inverter_listing.txt")
+def test_ngspice_inverter(tmp_path):
+    deck = (CASES / "inverter.spice").read_text().replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    (tmp_path / "inverter.spice").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    simulated = subprocess.run(["ngspice", "-b", "inverter.spice"], cwd=tmp_path, capture_output=True, text=True)
+    assert simulated.returncode == 0, simulated.stdout[-2000:]
+
+    raw = tmp_path / "inverter.raw"
+    result = run("--raw", raw, "--listing", tmp_path / "inverter_listing.txt")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
 

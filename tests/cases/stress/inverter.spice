@@ -1,8 +1,7 @@
 * Inverter stress case for stress.py
-* Model cards in the committed inverter_listing.txt are cut to 100 characters
-* to keep the file small. Instance lines are as ngspice wrote them.
+* The test puts the kit path in place of $PDK_ROOT and runs this deck.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 VDD vdd 0 1.8
 VSS vss 0 0
