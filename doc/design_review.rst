@@ -1,0 +1,105 @@
+==============================
+Cloak-Rail plan review results
+==============================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit existed, by reading and hand
+calculation against the specification. A second set of cases was raised
+later against the same plan. Each finding below names the case that failed,
+the fix that the design carries, and the bench and row that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - DR-1
+     - A VMID-gated test PMOS with its n-well on VDD18 is forward biased from
+       GT while VDD33 is up and VDD18 is at 0 V. VMID falls to about 0.7 V
+       and the upper half sees about 2.9 V. In a zap the same junction pins
+       GT and GB one diode above VDD18.
+     - high
+     - Each VMID-gated switch in cr_testsw has its n-well on the net that it
+       drives (GT, GB, BLKU, BLKL), W of 6 um and L of 0.5 um. No p+ on GT
+       or GB faces a well that VDD18 can hold low.
+     - stress (order A holds VDD33 up with VDD18 at 0 V): stress_oxide,
+       stress_ds. hbm (VDD18 on 1 nF): hbm_peak, hbm_oxide.
+   * - DR-2
+     - In test mode the driver output PMOS conducts from the lifted gate back
+       into its dead VH, and GT and GB stall near 0.9 V.
+     - high
+     - A series PMOS with gate BLK next to OUT in each driver, in the well at
+       max(VH, OUT). BLK is held at VL by an NMOS gated by VH and lifted to
+       VDD18 by the test switch while VMID is low.
+     - testmode at every corner (GT, GB, BLKU, BLKL printed; ss is -40 C with
+       VDD18 at 1.62 V): test_on.
+   * - DR-3
+     - The 2 kV source ramps at 0.133 A/ns into about 10 pF of rail. A
+       driver that needs 5 ns lets the rail pass 5 V near 0.9 ns.
+     - high
+     - A 1.8 pF MIM from VH to OUT in each driver lifts GT and GB with the
+       rail, and the 5 pF divider MIMs of the bias slow the first
+       nanoseconds. The hbm bench prints the peak within the first 10 ns.
+     - hbm at every corner, -40 C and 85 C: hbm_peak_tt, hbm_peak
+       (vpeak_10ns printed beside it).
+   * - DR-4
+     - Scaling 27 C currents by 10 to 85 C ff 3.63 V gives at least 4.8 uA
+       against the 2 uA limit.
+     - high
+     - Budgeted from the hot column. PMOS devices that are off in standby
+       use L of 0.25 um or more (about 1 pA/um at ff 85 C against 30 nA/um
+       at 0.15 um). The bias stacks set the standby current.
+     - standby at ff 85 C 3.63 V: leak_hot, leak_hot_stretch.
+   * - DR-5
+     - The clamp's VSS segment also carries the drain-junction displacement
+       current of MN_BOT, about 100 uA on the 1 ns step with the channel off.
+     - high
+     - MN_BOT sources are on SC, the taps on VSS, joined only at the pin
+       through their own kit metal resistors. Benches read the current of
+       the SC wire load.
+     - step, ramp: step_current, ramp_current. The unit test of the clamp
+       current reading, with gates off and with a known channel current.
+   * - DR-6
+     - The metal that carries 1.33 A inside the core is invisible to a
+       capacitance-only extraction. At 0.125 Ohm/sq it uses the margin.
+     - medium
+     - The rail bus (0.11 Ohm a side) and the core straps (0.05 Ohm a side)
+       are kit met4 resistors at the top level, 0.32 Ohm in all.
+     - hbm with the wire loads: hbm_peak. The squares of the drawn straps
+       come with the layout.
+   * - DR-7
+     - The width set for 2 kV does not close 4 kV at ss -40 C.
+     - medium
+     - The clamp is sized for the 4 kV split, 4.8 mm a device.
+     - hbm4k at every corner: hbm4k_peak (stretch).
+   * - DR-8
+     - An on-time bench through 1.5 Ohm measures its own re-trigger tail.
+     - medium
+     - A stiff 5 V edge through 0.1 Ohm, held, with the on-time taken from
+       the gate drive (GT - VMID, GB) falling below half its peak.
+     - ontime at every corner: on_time.
+   * - R2-1
+     - Leaving test mode strands charge on GT and GB. The output NMOS are
+       dead, so the next power-up starts with the clamp conducting.
+     - high
+     - 600 kOhm res_high_po bleeders from GT to VMID and from GB to VSS,
+       which carry no current in standby. The tester waits 20 us after TEST
+       falls before ramping VDD33.
+     - ramp, second instance (TEST high on a 0.2 V rail, TEST low, ramp
+       20 us later): ramp_current (iexit_ua printed).
+   * - R2-2
+     - TEST raised on a powered rail lifts BLKU to VDD18, so the upper series
+       PMOS in its VDD33 well sees 2.01 V at VDD18 = 1.62 V, or 2.7 V while
+       TEST follows VDD18 up.
+     - high
+     - The BLKU and BLKL lifts go through VMID-gated switches like GT and
+       GB, and BLK is held at VL by an NMOS gated by VH.
+     - stress (order A has TEST tied to VDD18, order B raises TEST on the
+       powered rail): stress_oxide, stress_ds, and the project's rows
+       stress_oxide_vdd18_low, stress_ds_vdd18_low at VDD18 = 1.62 V.

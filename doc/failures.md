@@ -1,0 +1,59 @@
+# Cloak-Rail design failures
+
+Each entry is a failure met while designing, with its cause and the fix that
+the design now carries. Figures are from `signoff sim` runs on the schematic.
+
+## 1. HBM peak of 5.14 V at ss 85 C
+
+The first cut held BLKU and BLKL at VL with 1 MOhm bleeders only. In the zap
+the gate capacitance of each 240 um series PMOS pulled BLKL up to 2.7 V,
+so the lower output stage was nearly off and GB lagged VMID by 1.7 V. VMID
+rose to 3.4 V and the lower half carried most of the rail.
+
+Fix: an NMOS in each driver holds BLK at VL while VH is up (gate VH). In test
+mode VH is dead, so it lets go. The peak fell to 3.55 V at ss 85 C.
+
+## 2. Test-mode current of 0.08 mA at ss -40 C
+
+The pull-ups and the VMID-gated switches were W 1 um, L 1 um. At ss -40 C
+with VDD18 at 1.62 V their threshold is near 1 V, so the two in series gave
+about 2 uA against 3 uA of bleeder current, and GB stayed at 0.58 V.
+
+Fix: L of 0.5 um and more width (pull-ups 16 um, switches 6 um), and
+600 kOhm bleeders. The current is now 114 mA at ss.
+
+## 3. Stress of 1.988 V in the VDD18 domain
+
+The TEST inverter and the pull-ups ran rail to rail on VDD18. At VDD18 =
+1.98 V that is the stress limit itself, and the TEST edges gave 6 to 9 mV of
+overshoot and undershoot on testb.
+
+Fix: TEST reaches the inverter through a 20 kOhm over 400 kOhm divider, and
+the inverter runs between diode-dropped rails (phigh, nlow), so no device
+spans the whole of VDD18.
+
+## 4. Stress of 1.9796 V across an idle pull-up
+
+With GB and BLKL at VSS, the idle pgb and pbl sit one small junction drop
+above VSS. When TEST rose, the pull-up gate coupled them down to 0.4 mV,
+which put nearly all of VDD18 across the pull-up (ff 85 C).
+
+Fix: a 0.13 pF MIM from VDD18 to pgb and to pbl, and a weak NMOS in the
+inverter so testb falls over about 100 ns. The worst drain-source figure
+is now 1.904 V.
+
+## 5. Clamp current of 375 mA after test exit at ss
+
+A long, narrow upper diode (W 0.42 um, L 8 um) was tried to widen the drop
+above testb. It starved the inverter, so testb rose over milliseconds after
+TEST fell, the pull-ups stayed on and the clamp conducted through the ramp.
+
+Fix: the upper diode is W 2 um, L 0.5 um like the lower one.
+
+## 6. Time step too small in the on-time bench
+
+One on-time run at tt stopped at 1.35 us, where the lower detector times out
+with 3.6 A in the clamp. It came with an intermediate test switch and has not
+come back since, but the bench is close to ngspice's limits there.
+
+Fix: none yet beyond the change of the test switch. The bench is watched.
