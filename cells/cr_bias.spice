@@ -5,8 +5,8 @@
 .subckt cr_bias VDD33 VMID VSS
 
 * ---- upper stack ------------------------------------------------------------
-* two diodes per half put each near 0.83 V, about 10 nA at tt 27 C and
-* 0.2 uA at ff 85 C; long L keeps the mismatch of VMID near 2 mV sigma
+* Two diodes a half put each near 0.83 V, about 4 nA at tt 27 C and
+* 0.1 uA at ff 85 C. Long L keeps the mismatch of VMID near 1 mV sigma.
 XPU1  upper  upper  VDD33  VDD33  sky130_fd_pr__pfet_01v8  w=3.0  l=4.0  ad=0.87  as=0.87  pd=6.58  ps=6.58
 XPU2  VMID   VMID   upper  upper  sky130_fd_pr__pfet_01v8  w=3.0  l=4.0  ad=0.87  as=0.87  pd=6.58  ps=6.58
 

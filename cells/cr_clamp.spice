@@ -5,8 +5,8 @@
 .subckt cr_clamp VDD33 GT VMID GB SC VSS
 
 * Eight units a row, 600 um each (80 fingers of 7.5 um), 4.8 mm a device.
-* The width is set by the 4 kV split, 2.67 A at about 2.35 V a device at
-* ss 85 C. Off current is about 3 pA/um at ff 85 C, so L stays at 0.15.
+* The width is set by the 4 kV split, 2.67 A with under 2.35 V a device
+* at ss 85 C. Off current is about 3 pA/um at ff 85 C, so L stays at 0.15.
 * Shared diffusions: ad, as are 40 strips of 7.5 x 0.29 um.
 
 * ---- upper row, deep n-well with p-well at VMID ---------------------------------

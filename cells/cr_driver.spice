@@ -9,7 +9,7 @@ XP2   mid  IN   VH  VH  sky130_fd_pr__pfet_01v8  w=24.0  l=0.25  ad=6.96  as=6.9
 XN2   mid  IN   VL  VL  sky130_fd_pr__nfet_01v8  w=12.0  l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ---- output stage -------------------------------------------------------------
-* pull-up charges about 9 pF of clamp gate in 1 ns with half the rail
+* sized for the 4.8 mm clamp gate, about 9 pF
 XP3   pull  mid  VH    well  sky130_fd_pr__pfet_01v8  w=240  l=0.25  nf=16  ad=34.8  as=34.8  pd=76.6  ps=76.6
 * Series device with its gate on BLK. In test mode BLK rises to VDD18, so the
 * output stage can't conduct from the lifted gate back into a dead VH.
