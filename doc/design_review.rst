@@ -53,8 +53,9 @@ the fix that the design carries, and the bench and row that cover it.
        against the 2 uA limit.
      - high
      - Budgeted from the hot column. PMOS devices that are off in standby
-       use L of 0.25 um or more (about 1 pA/um at ff 85 C against 30 nA/um
-       at 0.15 um). The bias stacks set the standby current.
+       use L of 0.25 um or more. A DC sweep of single kit devices at ff
+       85 C, run while sizing and not kept, gave about 1 pA/um there against
+       30 nA/um at 0.15 um. The bias stacks set the standby current.
      - standby at ff 85 C 3.63 V: leak_hot, leak_hot_stretch.
    * - DR-5
      - The clamp's VSS segment also carries the drain-junction displacement
