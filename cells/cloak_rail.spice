@@ -20,6 +20,7 @@ RTAP    vssc    VSS     sky130_fd_pr__res_generic_m4  w=10  l=50
 
 * ---- well and deep n-well junctions ----------------------------------------------
 * Drawn-area estimates. Extraction drops these diodes, so they stay here.
+* The kit's pd2nw (its n-well diode) stands for each n-well junction.
 * DNW under the upper clamp row and the upper-half NMOS, tied to VMID
 XJDN    vssc  vmid    sky130_fd_pr__model__parasitic__diode_ps2dn  area=5200  perim=300
 * upper-half PMOS n-wells at VDD33

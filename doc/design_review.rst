@@ -44,8 +44,8 @@ the fix that the design carries, and the bench and row that cover it.
        driver that needs 5 ns lets the rail pass 5 V near 0.9 ns.
      - high
      - A 1.8 pF MIM from VH to OUT in each driver lifts GT and GB with the
-       rail, and the 5 pF divider MIMs of the bias slow the first
-       nanoseconds. The hbm bench prints the peak within the first 10 ns.
+       rail before the inverters have headroom. The hbm bench prints the
+       peak within the first 10 ns beside the overall peak.
      - hbm at every corner, -40 C and 85 C: hbm_peak_tt, hbm_peak
        (vpeak_10ns printed beside it).
    * - DR-4
