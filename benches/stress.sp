@@ -1,4 +1,4 @@
-Cloak-Rail device stress through power-up in both orders and test mode
+Cloak-Rail device stress through power-up in both orders, TEST raised on a powered rail
 * ==========================================================================
 * stress.sp     Gate-oxide and drain-source stress, both power-up orders
 * ==========================================================================
