@@ -4,7 +4,7 @@
 
 .subckt cloak_rail VDD33 VSS VDD18 TEST
 
-XCORE  vdd33c  vmid  vssc  sc  gt  gb  blku  blkl  cr_core
+XCORE  vdd33c  vmid  vssc  sc  gt  gb  blku  blkl  upper  lower  cr_core
 XTSW   VDD18   TEST  vmid  gt  gb  blku  blkl  VSS  cr_testsw
 
 * ---- rail bus and core straps --------------------------------------------------
@@ -27,6 +27,9 @@ XJDN    vssc  vmid    sky130_fd_pr__model__parasitic__diode_ps2dn  area=5200  pe
 XJNWU   vssc  vdd33c  sky130_fd_pr__model__parasitic__diode_pd2nw  area=900   perim=160
 * lower-half PMOS n-wells at VMID
 XJNWL   vssc  vmid    sky130_fd_pr__model__parasitic__diode_pd2nw  area=900   perim=160
+* bias stack wells at the stack midpoints
+XJNBU   vssc  upper   sky130_fd_pr__model__parasitic__diode_pd2nw  area=30    perim=22
+XJNBL   vssc  lower   sky130_fd_pr__model__parasitic__diode_pd2nw  area=30    perim=22
 * test switch wells: VDD18, and the gate nets that the switches drive
 XJN18   VSS   VDD18   sky130_fd_pr__model__parasitic__diode_pd2nw  area=120   perim=60
 XJNGT   VSS   gt      sky130_fd_pr__model__parasitic__diode_pd2nw  area=15    perim=16

@@ -2,9 +2,9 @@
 * cr_core.spice     Bias, detectors, drivers and clamp array
 * ==========================================================================
 
-.subckt cr_core VDD33 VMID VSS SC GT GB BLKU BLKL
+.subckt cr_core VDD33 VMID VSS SC GT GB BLKU BLKL UPPER LOWER
 
-XBIAS   VDD33  VMID  VSS                 cr_bias
+XBIAS   VDD33  VMID  VSS    UPPER  LOWER  cr_bias
 
 * ---- upper half, VH = VDD33, VL = VMID -----------------------------------------
 XDETU   VDD33  VMID  trigu               cr_detector

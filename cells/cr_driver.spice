@@ -23,8 +23,10 @@ XN3   OUT   mid  VL    VL    sky130_fd_pr__nfet_01v8  w=80   l=0.15  nf=8   ad=1
 XNB   BLK   VH   VL    VL    sky130_fd_pr__nfet_01v8  w=4.0  l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---- output well at max(VH, OUT) ----------------------------------------------
-XPW1  well  OUT  VH    well  sky130_fd_pr__pfet_01v8  w=1.0  l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XPW2  well  VH   OUT   well  sky130_fd_pr__pfet_01v8  w=1.0  l=0.25  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Wide ties, about 0.2 kOhm on, so substrate current that the well collects in
+* a zap or a supply step cannot lift it a junction drop above XP3's source.
+XPW1  well  OUT  VH    well  sky130_fd_pr__pfet_01v8  w=20.0  l=0.25  nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16
+XPW2  well  VH   OUT   well  sky130_fd_pr__pfet_01v8  w=20.0  l=0.25  nf=2  ad=2.9  as=5.8  pd=20.58  ps=41.16
 * The cell has no substrate port, so this well's junction to the substrate
 * (about 400 um2, 40 fF, never forward biased) is not modelled.
 
