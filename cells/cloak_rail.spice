@@ -28,8 +28,8 @@ XJNWU   vssc  vdd33c  sky130_fd_pr__model__parasitic__diode_pd2nw  area=900   pe
 * lower-half PMOS n-wells at VMID
 XJNWL   vssc  vmid    sky130_fd_pr__model__parasitic__diode_pd2nw  area=900   perim=160
 * bias stack wells at the stack midpoints
-XJNBU   vssc  upper   sky130_fd_pr__model__parasitic__diode_pd2nw  area=30    perim=22
-XJNBL   vssc  lower   sky130_fd_pr__model__parasitic__diode_pd2nw  area=30    perim=22
+XJWU    vssc  upper   sky130_fd_pr__model__parasitic__diode_pd2nw  area=30    perim=22
+XJWL    vssc  lower   sky130_fd_pr__model__parasitic__diode_pd2nw  area=30    perim=22
 * test switch wells: VDD18, and the gate nets that the switches drive
 XJN18   VSS   VDD18   sky130_fd_pr__model__parasitic__diode_pd2nw  area=120   perim=60
 XJNGT   VSS   gt      sky130_fd_pr__model__parasitic__diode_pd2nw  area=15    perim=16

@@ -8,6 +8,11 @@
 XP2   mid  IN   VH  VH  sky130_fd_pr__pfet_01v8  w=24.0  l=0.25  ad=6.96  as=6.96  pd=48.58  ps=48.58
 XN2   mid  IN   VL  VL  sky130_fd_pr__nfet_01v8  w=12.0  l=0.15  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
+* ---- test-mode park ----------------------------------------------------------------
+* In test mode VH is dead and mid would float, so the output NMOS could hold
+* the lifted gate down. A lifted BLK parks mid at VL.
+XNM   mid  BLK  VL  VL  sky130_fd_pr__nfet_01v8  w=1.0   l=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58
+
 * ---- output stage -------------------------------------------------------------
 * sized for the 4.8 mm clamp gate, about 9 pF
 XP3   pull  mid  VH    well  sky130_fd_pr__pfet_01v8  w=240  l=0.25  nf=16  ad=34.8  as=34.8  pd=76.6  ps=76.6
