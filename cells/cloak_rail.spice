@@ -22,14 +22,14 @@ RTAP    vssc    VSS     sky130_fd_pr__res_generic_m4  w=10  l=50
 * Drawn-area estimates. Extraction drops these diodes, so they stay here.
 * The kit's pd2nw (its n-well diode) stands for each n-well junction.
 * DNW under the upper clamp row and the upper-half NMOS, tied to VMID
-XJDN    vssc  vmid    sky130_fd_pr__model__parasitic__diode_ps2dn  area=5200  perim=300
+XJDN    vssc  vmid    sky130_fd_pr__model__parasitic__diode_ps2dn  area=5987  perim=830
 * upper-half PMOS n-wells at VDD33
-XJNWU   vssc  vdd33c  sky130_fd_pr__model__parasitic__diode_pd2nw  area=900   perim=160
+XJNWU   vssc  vdd33c  sky130_fd_pr__model__parasitic__diode_pd2nw  area=1882  perim=1818
 * lower-half PMOS n-wells at VMID
-XJNWL   vssc  vmid    sky130_fd_pr__model__parasitic__diode_pd2nw  area=900   perim=160
+XJNWL   vssc  vmid    sky130_fd_pr__model__parasitic__diode_pd2nw  area=1313  perim=1719
 * bias stack wells at the stack midpoints
-XJWU    vssc  upper   sky130_fd_pr__model__parasitic__diode_pd2nw  area=30    perim=22
-XJWL    vssc  lower   sky130_fd_pr__model__parasitic__diode_pd2nw  area=30    perim=22
+XJWU    vssc  upper   sky130_fd_pr__model__parasitic__diode_pd2nw  area=76    perim=40
+XJWL    vssc  lower   sky130_fd_pr__model__parasitic__diode_pd2nw  area=76    perim=40
 * test switch wells: VDD18, and the gate nets that the switches drive
 XJN18   VSS   VDD18   sky130_fd_pr__model__parasitic__diode_pd2nw  area=120   perim=60
 XJNGT   VSS   gt      sky130_fd_pr__model__parasitic__diode_pd2nw  area=15    perim=16

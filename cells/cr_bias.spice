@@ -19,10 +19,10 @@ XPL2  VSS    VSS    LOWER  LOWER  sky130_fd_pr__pfet_01v8  w=3.0  l=4.0  ad=0.87
 * any edge. Arrays of 2x2 units, top plate first, because the generator draws
 * at most 30 um a side. XCU is larger than XCL by the well and deep n-well
 * capacitance that hangs from VMID to VSS, so VMID ends a ramp at half.
-XCU1  VDD33  VMID  sky130_fd_pr__cap_mim_m3_1  w=26.5  l=26.5
-XCU2  VDD33  VMID  sky130_fd_pr__cap_mim_m3_1  w=26.5  l=26.5
-XCU3  VDD33  VMID  sky130_fd_pr__cap_mim_m3_1  w=26.5  l=26.5
-XCU4  VDD33  VMID  sky130_fd_pr__cap_mim_m3_1  w=26.5  l=26.5
+XCU1  VDD33  VMID  sky130_fd_pr__cap_mim_m3_1  w=29.5  l=29.5
+XCU2  VDD33  VMID  sky130_fd_pr__cap_mim_m3_1  w=29.5  l=29.5
+XCU3  VDD33  VMID  sky130_fd_pr__cap_mim_m3_1  w=29.5  l=29.5
+XCU4  VDD33  VMID  sky130_fd_pr__cap_mim_m3_1  w=29.5  l=29.5
 XCL1  VMID   VSS   sky130_fd_pr__cap_mim_m3_1  w=25    l=25
 XCL2  VMID   VSS   sky130_fd_pr__cap_mim_m3_1  w=25    l=25
 XCL3  VMID   VSS   sky130_fd_pr__cap_mim_m3_1  w=25    l=25
