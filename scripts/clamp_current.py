@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# clamp_current.py     MN_BOT channel current from the run's netlist
+# ==========================================================================
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from stress import StressError, read_header
+
+NFET        = "sky130_fd_pr__nfet_01v8"
+CORE        = "cr_core"
+GROUND      = ("0", "gnd")
+MAX_DEPTH   = 64
+NUMBER_TEXT = b"0123456789eE.+-\t\n\r "
+
+
+class ClampError(Exception):
+    pass
+
+
+# ==========================================================================
+# Netlist
+# ==========================================================================
+
+def statements(path, seen=()):
+    path = Path(path)
+    if path.resolve() in seen:
+        raise ClampError(f"{path}: included from itself")
+    try:
+        lines = path.read_text(encoding="latin-1").splitlines()
+    except OSError as error:
+        raise ClampError(f"{error.filename}: {error.strerror}")
+
+    joined = []
+    for number, line in enumerate(lines, 1):
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        else:
+            joined.append((f"{path}:{number}", line))
+
+    # The first line of a deck is its title.
+    in_control = False
+    for place, line in joined:
+        text = re.split(r"\s[$;]", line, maxsplit=1)[0]
+        text = re.sub(r"\s*=\s*", "=", text).strip().lower()
+        word = text.split()[0] if text else ""
+        if word == ".control":
+            in_control = True
+        elif word == ".endc":
+            in_control = False
+        elif in_control or not word or word.startswith("*"):
+            continue
+        elif word in (".include", ".inc"):
+            if len(text.split()) < 2:
+                raise ClampError(f"{place}: .include without a file")
+            included = Path(line.split(None, 1)[1].strip().strip("'\""))
+            target = included if included.is_absolute() else path.parent / included
+            yield from statements(target, seen + (path.resolve(),))
+        else:
+            yield place, text.split()
+
+
+def read_netlist(path):
+    subckts, top, current = {}, [], None
+    for index, (place, tokens) in enumerate(statements(path)):
+        if index == 0 and not tokens[0].startswith((".", "x")):
+            continue
+        word = tokens[0]
+        if word == ".subckt":
+            if current is not None:
+                raise ClampError(f"{place}: .subckt inside .subckt {current[0]}")
+            if len(tokens) < 2:
+                raise ClampError(f"{place}: .subckt without a name")
+            ports = [token for token in tokens[2:] if "=" not in token and token != "params:"]
+            current = (tokens[1], ports, [])
+        elif word == ".ends":
+            if current is None:
+                raise ClampError(f"{place}: .ends without .subckt")
+            subckts[current[0]] = (current[1], current[2])
+            current = None
+        elif word.startswith("x"):
+            positional = [token for token in tokens if "=" not in token]
+            if len(positional) < 2:
+                raise ClampError(f"{place}: instance without a subcircuit: {' '.join(tokens)}")
+            instance = (word, positional[1:-1], positional[-1], place)
+            (current[2] if current else top).append(instance)
+    if current is not None:
+        raise ClampError(f"{path}: .subckt {current[0]} has no .ends")
+    return subckts, top
+
+
+# ==========================================================================
+# MN_BOT search
+# ==========================================================================
+
+def find_mn_bot(path, instance):
+    # Nets carry their hierarchical names, so a port resolves to the net of
+    # the level that drives it and two ports on one net compare equal.
+    subckts, top = read_netlist(path)
+    instance = instance.lower()
+    chosen = [entry for entry in top if entry[0] == instance]
+    if not chosen:
+        raise ClampError(f"{path}: no top-level instance {instance}")
+    devices, cores = [], []
+
+    def resolve(net, path_name, nets):
+        if net in GROUND:
+            return "0"
+        return nets.get(net, f"{path_name}.{net}" if path_name else net)
+
+    def visit(entry, path_name, nets, core, depth):
+        name, nodes, model, place = entry
+        bound = [resolve(node, path_name, nets) for node in nodes]
+        full = f"{path_name}.{name}" if path_name else name
+
+        if model == NFET:
+            if len(bound) != 4:
+                raise ClampError(f"{place}: {name} needs four nodes")
+            drain, gate, source, body = bound
+            if core and gate == core["gb"] and core["sc"] in (drain, source):
+                sign = 1.0 if source == core["sc"] else -1.0
+                devices.append((f"@m.{full}.m{NFET}", sign))
+            return
+        if model not in subckts:
+            return
+        if depth > MAX_DEPTH:
+            raise ClampError(f"{place}: hierarchy deeper than {MAX_DEPTH} levels")
+
+        ports, body_lines = subckts[model]
+        if len(ports) != len(bound):
+            raise ClampError(f"{place}: {name} has {len(bound)} nodes, {model} has {len(ports)} ports")
+        inner = dict(zip(ports, bound))
+        if model == CORE:
+            if "gb" not in inner or "sc" not in inner:
+                raise ClampError(f"{path}: {CORE} has no GB or SC port")
+            core = {"gb": inner["gb"], "sc": inner["sc"]}
+            cores.append(full)
+        for child in body_lines:
+            visit(child, full, inner, core, depth + 1)
+
+    visit(chosen[0], "", {}, None, 0)
+    if not cores:
+        raise ClampError(f"{path}: no {CORE} under {instance}")
+    if not devices:
+        raise ClampError(f"{path}: no MN_BOT device (nfet on GB with SC) in {', '.join(cores)}")
+    return devices
+
+
+def vectors(device):
+    # [id] is the channel current in the conducting direction, so it keeps its
+    # sign when drain and source swap roles. [vds] restores the direction.
+    return f"{device}[id]", f"{device}[vds]"
+
+
+# ==========================================================================
+# ASCII raw file
+# ==========================================================================
+
+def vector_name(name):
+    name = name.lower()
+    if name[:2] in ("i(", "v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def read_raw(path, wanted):
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise ClampError(f"{error.filename}: {error.strerror}")
+
+    # Last transient plot
+    plots = []
+    for block in data.split(b"\nTitle:"):
+        header, found, body = block.partition(b"\nValues:")
+        fields, variables = read_header(header.decode("latin-1"))
+        if fields.get("plotname", "").startswith("Transient Analysis"):
+            plots.append((fields, variables, found, body))
+    if not plots:
+        raise ClampError(f"{path}: no transient plot")
+    fields, variables, found, body = plots[-1]
+
+    # Plot shape
+    if not found:
+        raise ClampError(f"{path}: no Values section in the transient plot")
+    if "complex" in fields.get("flags", ""):
+        raise ClampError(f"{path}: complex data in the transient plot")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise ClampError(f"{path}: variable or point count missing")
+    if count != len(variables):
+        raise ClampError(f"{path}: {count} variables declared, {len(variables)} listed")
+
+    # Values
+    if body.translate(None, NUMBER_TEXT):
+        raise ClampError(f"{path}: non-numeric value in the transient plot")
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        needed = points * (count + 1)
+        raise ClampError(f"{path}: {len(tokens)} numbers, {points} points of {count} variables need {needed}")
+
+    def column(index):
+        try:
+            return np.array([float(token) for token in tokens[index::count + 1]])
+        except ValueError as error:
+            raise ClampError(f"{path}: {error}")
+
+    if not np.array_equal(column(0), np.arange(points)):
+        raise ClampError(f"{path}: point index out of sequence")
+
+    names = [vector_name(name) for name, kind in variables]
+    if "time" not in names:
+        raise ClampError(f"{path}: no time variable")
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise ClampError(f"{path}: no vector {missing[0]} ({len(missing)} of {len(wanted)} missing)")
+    return column(names.index("time") + 1), {name: column(names.index(name) + 1) for name in wanted}
+
+
+# ==========================================================================
+# Clamp current
+# ==========================================================================
+
+def clamp_current(devices, traces):
+    total = 0.0
+    for device, sign in devices:
+        current, vds = (traces[name] for name in vectors(device))
+        total = total + sign * np.where(vds >= 0.0, current, -current)
+    return total
+
+
+# ==========================================================================
+# Command line
+# ==========================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="MN_BOT channel current, VMID to SC, summed over the devices.")
+    parser.add_argument("--list", metavar="NETLIST", help="print the .save vectors of the MN_BOT devices")
+    parser.add_argument("--raw", metavar="FILE", help="ASCII raw file (set filetype=ascii, write)")
+    parser.add_argument("--netlist", metavar="NETLIST", help="netlist that ngspice ran")
+    parser.add_argument("--instance", required=True, metavar="NAME", help="top-level instance, for example XDUT")
+    parser.add_argument("--from", dest="start", type=float, default=-np.inf, metavar="SECONDS", help="window start in seconds")
+    parser.add_argument("--to", dest="end", type=float, default=np.inf, metavar="SECONDS", help="window end in seconds")
+    parser.add_argument("--name", default="iclamp_ua", metavar="TEXT", help="figure name")
+    parser.add_argument("--prefix", default="", metavar="TEXT", help="text put before the figure name")
+    args = parser.parse_args(argv)
+    if bool(args.list) == bool(args.raw or args.netlist):
+        parser.error("give either --list NETLIST or --raw FILE --netlist NETLIST")
+    if args.raw and not args.netlist or args.netlist and not args.raw:
+        parser.error("--raw and --netlist go together")
+
+    try:
+        if args.list:
+            devices = find_mn_bot(args.list, args.instance)
+            print("\n".join(name for device, sign in devices for name in vectors(device)))
+            return 0
+
+        devices = find_mn_bot(args.netlist, args.instance)
+        wanted = [name for device, sign in devices for name in vectors(device)]
+        time, traces = read_raw(args.raw, wanted)
+
+        # Time window
+        inside = (time >= args.start) & (time <= args.end)
+        if not inside.any():
+            raise ClampError(f"no time points between {args.start:g} s and {args.end:g} s")
+        total = clamp_current(devices, traces)[inside]
+        step = np.abs(total).argmax()
+    except (ClampError, StressError) as error:
+        sys.exit(f"clamp_current.py: {error}")
+
+    # Report
+    # The peak keeps its sign, so current from SC back into VMID reads negative.
+    print(f"{args.prefix}{args.name} = {total[step] * 1e6:.12g}")
+    print(f"peak of {len(devices)} MN_BOT devices at {time[inside][step]:.4e} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
