@@ -38,12 +38,15 @@ def statements(path, seen=()):
 
     joined = []
     for number, line in enumerate(lines, 1):
+        # A deck's first line is its title and can hold any text. A netlist
+        # file without a title begins with a comment, a dot line or an instance.
+        if number == 1 and not seen and not line.lstrip().lower().startswith((".", "*", "x")):
+            continue
         if line.startswith("+") and joined:
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
         else:
             joined.append((f"{path}:{number}", line))
 
-    # The first line of a deck is its title.
     in_control = False
     for place, line in joined:
         text = re.split(r"\s[$;]", line, maxsplit=1)[0]
@@ -67,9 +70,7 @@ def statements(path, seen=()):
 
 def read_netlist(path):
     subckts, top, current = {}, [], None
-    for index, (place, tokens) in enumerate(statements(path)):
-        if index == 0 and not tokens[0].startswith((".", "x")):
-            continue
+    for place, tokens in statements(path):
         word = tokens[0]
         if word == ".subckt":
             if current is not None:

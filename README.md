@@ -110,7 +110,7 @@ The sources are laid out as in the table below.
 |------------|--------------------------------------------------------------------|
 | cells/     | one SPICE subcircuit a block, and cr_core and cloak_rail above them |
 | benches/   | ngspice decks, one for each bench of the limits file               |
-| scripts/   | stress.py, the gate-oxide and drain-source measurement              |
+| scripts/   | stress.py, clamp_current.py (measurements) and merge_fingers.py    |
 | signoff/   | configuration, locked limits and the pending list                  |
-| tests/     | unit tests of the measurements, cases in tests/cases/              |
+| tests/     | unit tests, cases in tests/cases/, fixtures in tests/fixtures/     |
 | doc/       | plan review results and design failures                            |
