@@ -8,7 +8,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 CELLS   := cr_bias cr_detector cr_driver cr_clamp cr_testsw cr_core cloak_rail
 
-.PHONY: all netlist test signoff check sim pending clean
+.PHONY: all netlist test signoff check sim pending crossings clean
 
 # ---- generated files ------------------------------------------------------------
 all: netlist
@@ -37,6 +37,10 @@ check: netlist test signoff
 # ---- one bench at one corner ------------------------------------------------------
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---- records outside CI -------------------------------------------------------------
+crossings:
+	bash scripts/crossings.sh
 
 clean:
 	rm -rf build

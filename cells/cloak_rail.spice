@@ -22,11 +22,11 @@ RTAP    vssc    VSS     sky130_fd_pr__res_generic_m4  w=10  l=50
 * Drawn-area estimates. Extraction drops these diodes, so they stay here.
 * The kit's pd2nw (its n-well diode) stands for each n-well junction.
 * DNW under the upper clamp row and the upper-half NMOS, tied to VMID
-XJDN    vssc  vmid    sky130_fd_pr__model__parasitic__diode_ps2dn  area=5987  perim=830
+XJDN    vssc  vmid    sky130_fd_pr__model__parasitic__diode_ps2dn  area=7166  perim=1649
 * upper-half PMOS n-wells at VDD33
 XJNWU   vssc  vdd33c  sky130_fd_pr__model__parasitic__diode_pd2nw  area=1882  perim=1818
 * lower-half PMOS n-wells at VMID
-XJNWL   vssc  vmid    sky130_fd_pr__model__parasitic__diode_pd2nw  area=1313  perim=1719
+XJNWL   vssc  vmid    sky130_fd_pr__model__parasitic__diode_pd2nw  area=134   perim=70
 * bias stack wells at the stack midpoints
 XJWU    vssc  upper   sky130_fd_pr__model__parasitic__diode_pd2nw  area=76    perim=40
 XJWL    vssc  lower   sky130_fd_pr__model__parasitic__diode_pd2nw  area=76    perim=40

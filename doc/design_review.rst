@@ -104,3 +104,97 @@ the fix that the design carries, and the bench and row that cover it.
      - stress (order A has TEST tied to VDD18, order B raises TEST on the
        powered rail): stress_oxide, stress_ds, and the project's rows
        stress_oxide_vdd18_low, stress_ds_vdd18_low at VDD18 = 1.62 V.
+   * - DR-9
+     - Power-up at -40 C with VDD18 settled and TEST low: the pull-ups
+       leaked (their gate reached only a diode drop below VDD18), the BLK
+       nets floated about 1 V above their VL, only MN_TOP conducted on the
+       ramp and VMID ran up (1786 uA at tt).
+     - high
+     - The pull-up current now comes from the tester's TEST drive through
+       a PMOS gated by VMID in each half (XPAU, XPAL), so with TEST low
+       nothing can lift a gate. Every test-switch net has a DC path:
+       pullu and pulll 600 kOhm to VSS and an NMOS on VMID, GT and BLKU
+       600 kOhm to VMID, GB and BLKL 600 kOhm to VSS. The stress and
+       startup benches start from the operating point of the supply that
+       is up first.
+     - ramp_current and step_current at VDD18 1.62 and 1.98 V and -40 and
+       85 C, stress_oxide and stress_ds at both ends of VDD18,
+       bias_startup with VDD18 at 0, 1.62 and 1.98 V.
+   * - DR-10
+     - VDD18 falling with VDD33 up dragged pgb and pbl to -1.4 V through
+       their MIMs, and the VMID-gated switches saw up to 3.61 V.
+     - high
+     - The MIMs are gone and no test-switch net rests on a capacitor. A
+       TEST edge coupled the pull-up nodes below VSS through the source-tied
+       well (2.10 V on a first try), so an NMOS on VMID now holds each of
+       them at VSS whenever the rail is up.
+     - stress (both power-down orders, TEST pulse on the powered rail):
+       stress_oxide, stress_ds.
+   * - DR-11
+     - Test mode lifted GB and BLKL to nearly VDD18, the stress limit
+       itself at VDD18 = 1.98 V.
+     - medium
+     - The gates are lifted from tin, which sits at 95 % of TEST less the
+       drop of the 20 kOhm input resistor, about 0.4 V below VDD18 in test
+       mode. A lifted BLK also parks each driver's mid at VL (XNM), so a
+       dead output NMOS cannot hold its gate down.
+     - testmode: test_on at every corner, and the project's rows
+       test_oxide and test_ds at VDD18 1.98 V.
+   * - DR-12
+     - TEST raised on a powered rail forward biased the p+ sources of the
+       GB and BLKL switches into wells held at 0 V (1.72 mA at ff 85 C).
+     - high
+     - The pull-up nodes are lifted only through the VMID-gated PMOS of
+       the TEST path, whose well is its own source, and are held at VSS
+       while VMID is up. A p+ ring on VSS around the test switch belongs to
+       its layout, which is not drawn.
+     - testlive (TEST raised on a powered rail, VDD33 2.97 and 3.63 V,
+       VDD18 1.98 V, -40 and 85 C): the project's row test_live_i18, at most
+       1 uA.
+   * - DR-13
+     - A 10 us ramp at ss -40 C fires the clamp, and the halves do not
+       share the rail.
+     - medium
+     - Recorded outside CI by ``make crossings``. No change to the
+       detectors.
+     - doc/crossings.md.
+   * - DR-14
+     - The negative zap had no bench and stopped on "timestep too small".
+     - low
+     - Bench hbmneg. The n-well ring at each deep n-well edge is the same
+       tub as the deep n-well, so its junction is now the deep n-well
+       diode's sidewall rather than a second diode in parallel, which had
+       stalled ngspice at -40 C.
+     - hbmneg: the project's rows hbmneg_peak and hbmneg_oxide.
+   * - DR-15
+     - On the drawn core the SC wire load also carries the displacement
+       current of the VMID-to-SC wiring capacitance.
+     - high
+     - scripts/clamp_current.py sums the drain currents of the MN_BOT
+       devices found through the run's netlist (the sign taken from vds).
+       Its test repeats the gates-held-off check on a netlist with 1 pF of
+       extracted VMID-to-SC capacitance. The benches do not use it yet.
+     - tests/test_clamp_current_sum.py. Listed in signoff/pending until the
+       rows run on the extracted core.
+   * - DR-16
+     - The divider was lopsided by the well capacitance from VMID to VSS.
+     - medium
+     - The top-level diodes take the drawn well and deep n-well figures that
+       layout/cr_core.tcl prints, and XCU is 4 x 29.5 um against 4 x 25 um
+       for XCL. VMID ends the ramp within 2 to 4 mV of half on the
+       schematic.
+     - startup: bias_startup.
+   * - DR-17
+     - Bias well diodes on inner nets and MIMs above the generator's size
+       would fail LVS.
+     - medium
+     - UPPER and LOWER are core ports with their diodes at the top level,
+       and every MIM is written as the 2 x 2 array that is drawn.
+     - signoff/cr_core.toml (LVS).
+   * - DR-18
+     - Each output-stage well reached VH through a 1/0.25 um PMOS.
+     - medium
+     - XPW1 and XPW2 are 20/0.25 um (two fingers). The drawn core has an
+       n-well ring on VDD33 around the control area and p+ rings on VSS
+       around the drivers and detectors.
+     - signoff/cr_core.toml (DRC, LVS), doc/cr_core_layout.png.

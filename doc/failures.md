@@ -57,3 +57,56 @@ with 3.6 A in the clamp. It came with an intermediate test switch and has not
 come back since, but the bench is close to ngspice's limits there.
 
 Fix: none yet beyond the change of the test switch. The bench is watched.
+
+## 7. No test-mode current behind a diode-dropped rail
+
+A first repair of the test switch fed the pull-ups from phigh, a
+diode-connected pfet_01v8 below VDD18, so that an idle pull-up had its gate
+and source on the same node. That PMOS drops 0.9 V at tt and 1.05 V at ss
+-40 C at 1 uA, so the pull-ups never turned on and test mode gave 0 mA at
+tt and ss (`signoff sim ... testmode`).
+
+Fix: the pull-up current comes from the tester's TEST drive through a PMOS
+gated by VMID in each half. With TEST low there is nothing to lift with,
+and the 20 kOhm input resistor keeps the lifted gates about 0.4 V below
+VDD18.
+
+## 8. GT stalled at 0.75 V in test mode at ss
+
+With VH dead, the upper driver's mid had no defined level and sat at
+0.59 V at ss -40 C, so its 80 um output NMOS held GT down and test mode gave
+7.6 mA.
+
+Fix: XNM in each driver parks mid at VL while BLK is lifted. BLK sits at VL
+in normal operation, so XNM is off there. Test mode now gives 209 mA at ss.
+
+## 9. Gate oxide at 1.98 V on the rail-low PMOS
+
+The VMID-gated PMOS of the TEST path first had its n-well on VDD18. With
+VDD33 off, VMID is 0 V and the gate saw the whole VDD18 (1.98 V) to its
+well. Its well moved to its own source, tin.
+
+## 10. Pull-up nodes coupled below VSS by TEST's edge
+
+With the well on tin, TEST falling on a powered rail coupled pullu and
+pulll to about -0.25 V through the drain junction, and the stress bench
+read 2.10 V (XPAU gate-drain, XSGT drain-source at 260 us). The 600 kOhm
+resistors were too weak to hold them.
+
+Fix: an NMOS gated by VMID holds each pull-up node at VSS whenever the
+rail is up. The worst stress is now 1.889 V, on XPAU as TEST rises.
+
+## 11. Negative zap does not converge at -40 C
+
+The negative zap stalled in the first nanosecond at -40 C. Removing either
+of the two diodes from VSS to VMID (the deep n-well and the n-well ring at
+its edge) let it run. The ring is the same tub as the deep n-well, so its
+junction became the deep n-well diode's sidewall, which let tt and ff
+converge at both temperatures. ss -40 C still stalls. Tighter tolerances
+(reltol 1e-4, trtol 1, with and without abstol 1e-11 and chgtol 1e-15),
+backward Euler, series tap resistance of the well diodes and 1 pF of pad
+capacitance did not help (each either stalled or stopped on "timestep too
+small" at the VDD33 pin before 0.2 ns).
+
+Fix: none yet. The bench is limited to 3 minutes a run and the row is listed
+in signoff/pending.
