@@ -6,9 +6,11 @@ CONFIG  ?= signoff/cloak_rail.toml
 BENCH   ?= hbm
 CORNER  ?= tt
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS   := cr_bias cr_detector cr_driver cr_clamp cr_testsw cr_core cloak_rail
 
-.PHONY: all netlist test signoff check sim pending clean
+.PHONY: all netlist layout layout-png test signoff check sim pending clean
 
 # ---- generated files ------------------------------------------------------------
 all: netlist
@@ -18,6 +20,19 @@ netlist: build/cloak_rail.spice
 build/cloak_rail.spice: $(addprefix cells/,$(addsuffix .spice,$(CELLS)))
 	mkdir -p build
 	cat $^ > $@
+
+# ---- drawn core -------------------------------------------------------------------
+# Magic runs in its own folder so that no stale cell is read back.
+layout: build/layout/cr_core.gds
+
+build/layout/cr_core.gds: layout/cr_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cr_core.tcl > magic.log 2>&1
+	@grep -E '^[A-Za-z0-9_]+ += ' build/layout/magic.log
+
+layout-png: build/layout/cr_core.gds
+	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py build/layout/cr_core.gds doc/cr_core_layout.png
 
 # ---- tests and sign-off ------------------------------------------------------------
 test:

@@ -1,0 +1,549 @@
+# ==========================================================================
+# cr_core.tcl     Drawn Cloak-Rail core from the kit's generators
+# ==========================================================================
+
+units microns
+load cr_core
+box 0 0 0 0
+drc off
+
+# ---- helpers ----------------------------------------------------------------
+
+proc um {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# The kit's contact procedures read the box in internal units.
+proc kit {procedure x1 y1 x2 y2 args} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    units internal
+    sky130::$procedure {*}$args
+    units microns
+}
+
+proc place {device name cx cy args} {
+    box position 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [um [expr {$cx - ($x2 - $x1) / 2.0}]] [um [expr {$cy - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+proc v2 {x y} { kit via2_draw [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+proc v3 {x y} { kit via3_draw [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+proc v23 {x y} {
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    v2 $x $y
+    v3 $x $y
+}
+proc v1 {x y} { kit via1_draw [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
+
+# Vertical met3 between two met2 points
+proc m3v {x y1 y2} {
+    rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+    v2 $x $y1
+    v2 $x $y2
+}
+
+# Metal1 on the four sides of a generator's li ring, clear of the corners
+proc ring_metal {cx cy hx hy} {
+    kit mcon_draw [expr {$cx - $hx + 0.4}] [expr {$cy + $hy - 0.085}] [expr {$cx + $hx - 0.4}] [expr {$cy + $hy + 0.085}] horz
+    kit mcon_draw [expr {$cx - $hx + 0.4}] [expr {$cy - $hy - 0.085}] [expr {$cx + $hx - 0.4}] [expr {$cy - $hy + 0.085}] horz
+    kit mcon_draw [expr {$cx - $hx - 0.085}] [expr {$cy - $hy + 0.4}] [expr {$cx - $hx + 0.085}] [expr {$cy + $hy - 0.4}] vert
+    kit mcon_draw [expr {$cx + $hx - 0.085}] [expr {$cy - $hy + 0.4}] [expr {$cx + $hx + 0.085}] [expr {$cy + $hy - 0.4}] vert
+}
+
+# Place a MOS device and bring its nodes out on metal2: even strips to a
+# bar in the upper half, odd strips to one in the lower half, and both gate
+# rows to a join on side gside. Bars leave the ring on side up_exit or
+# low_exit (0 keeps them inside).
+proc mos {kind name cx cy w l nf gside up_exit low_exit} {
+    if {$kind eq "n"} {
+        set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
+        set gap   0.275
+        set ry    [expr {$w / 2.0 + 0.785}]
+        place sky130_fd_pr__nfet_01v8 $name $cx $cy w $w l $l nf $nf guard 1
+    } else {
+        set pitch 0.54
+        set gap   0.32
+        set ry    [expr {$w / 2.0 + 0.83}]
+        place sky130_fd_pr__pfet_01v8 $name $cx $cy w $w l $l nf $nf guard 1
+    }
+    set rx [expr {$nf * $pitch / 2.0 + 0.57}]
+    ring_metal $cx $cy $rx $ry
+
+    # source and drain strips
+    set reach [expr {$w / 2.0 + $gap - 0.51}]
+    set x0 [expr {$cx - $nf * $pitch / 2.0}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        if {$k % 2 == 0} {
+            kit via1_draw [expr {$x - 0.13}] [expr {$cy + 0.25}] [expr {$x + 0.13}] [expr {$cy + $reach}]
+        } else {
+            kit via1_draw [expr {$x - 0.13}] [expr {$cy - $reach}] [expr {$x + 0.13}] [expr {$cy - 0.25}]
+        }
+    }
+    set odd_last [expr {$nf % 2 == 1 ? $nf : $nf - 1}]
+    set even_last [expr {$nf % 2 == 0 ? $nf : $nf - 1}]
+    set bars {}
+    foreach {first last y1 y2 exit} [list \
+            0 $even_last [expr {$cy + 0.2}] [expr {$cy + $reach + 0.05}] $up_exit \
+            1 $odd_last  [expr {$cy - $reach - 0.05}] [expr {$cy - 0.2}] $low_exit] {
+        set x1 [expr {$x0 + $first * $pitch - 0.18}]
+        set x2 [expr {$x0 + $last * $pitch + 0.18}]
+        if {$exit < 0} { set x1 [expr {$cx - $rx - 1.2}] }
+        if {$exit > 0} { set x2 [expr {$cx + $rx + 1.2}] }
+        rect m2 $x1 $y1 $x2 $y2
+        lappend bars [list $x1 $y1 $x2 $y2]
+    }
+
+    # gate rows, joined outside the ring
+    set gx [expr {$cx + $gside * ($rx + 0.55)}]
+    set ytop [expr {$cy + $w / 2.0 + $gap}]
+    set ybot [expr {$cy - $w / 2.0 - $gap}]
+    foreach {parity y} [list 1 $ytop 0 $ybot] {
+        set xs {}
+        for {set j 0} {$j < $nf} {incr j} {
+            if {$nf == 1 || $j % 2 == $parity} { lappend xs [expr {$x0 + ($j + 0.5) * $pitch}] }
+        }
+        set xa [expr {[lindex $xs 0] - 0.145}]
+        set xb [expr {[lindex $xs end] + 0.145}]
+        kit via1_draw $xa [expr {$y - 0.13}] $xb [expr {$y + 0.13}]
+        rect m2 [expr {min($xa, $gx - 0.15)}] [expr {$y - 0.18}] [expr {max($xb, $gx + 0.15)}] [expr {$y + 0.18}]
+    }
+    rect m2 [expr {$gx - 0.15}] [expr {$ybot - 0.18}] [expr {$gx + 0.15}] [expr {$ytop + 0.18}]
+    return [dict create up [lindex $bars 0] low [lindex $bars 1] gx $gx gy1 $ybot gy2 $ytop rx $rx ry $ry]
+}
+
+# ==========================================================================
+# Clamp rows
+# ==========================================================================
+# Units are 80 fingers of 7.5 um at a pitch of 0.48 um. Even strips are
+# drains, odd strips sources; gates alternate contacts, odd gates on top.
+# The gate spines run in the gaps between the units' guard rings.
+
+set pitch     40.4
+set unit_x0   40.0
+set row_bot   8.0
+set row_top   23.0
+set units     8
+
+proc strip_x {cx k} { return [expr {$cx - 19.2 + 0.48 * $k}] }
+
+proc clamp_unit {name cx cy} {
+    place sky130_fd_pr__nfet_01v8 $name $cx $cy w 7.5 l 0.15 nf 80 guard 1
+    ring_metal $cx $cy 19.77 4.535
+
+    # drains up, sources down
+    for {set k 0} {$k <= 80} {incr k} {
+        set x [strip_x $cx $k]
+        if {$k % 2 == 0} {
+            kit via1_draw [expr {$x - 0.13}] [expr {$cy + 0.4}] [expr {$x + 0.13}] [expr {$cy + 3.5}]
+        } else {
+            kit via1_draw [expr {$x - 0.13}] [expr {$cy - 3.5}] [expr {$x + 0.13}] [expr {$cy - 0.4}]
+        }
+    }
+    rect m2 [expr {$cx - 19.38}] [expr {$cy + 0.3}]  [expr {$cx + 19.38}] [expr {$cy + 3.55}]
+    rect m2 [expr {$cx - 18.9}]  [expr {$cy - 3.55}] [expr {$cx + 18.9}]  [expr {$cy - 0.3}]
+    kit via2_draw [expr {$cx - 19.2}] [expr {$cy + 0.45}] [expr {$cx + 19.2}] [expr {$cy + 3.45}]
+    kit via2_draw [expr {$cx - 18.7}] [expr {$cy - 3.45}] [expr {$cx + 18.7}] [expr {$cy - 0.45}]
+
+    # gate bars, joined at the spines
+    kit via1_draw [expr {$cx - 18.625}] [expr {$cy + 3.91}] [expr {$cx + 19.105}] [expr {$cy + 4.17}]
+    kit via1_draw [expr {$cx - 19.105}] [expr {$cy - 4.17}] [expr {$cx + 18.625}] [expr {$cy - 3.91}]
+    rect m2 [expr {$cx - 20.35}] [expr {$cy + 3.86}] [expr {$cx + 20.35}] [expr {$cy + 4.22}]
+    rect m2 [expr {$cx - 20.35}] [expr {$cy - 4.22}] [expr {$cx + 20.35}] [expr {$cy - 3.86}]
+}
+
+proc clamp_row {prefix cy line_y} {
+    global pitch unit_x0 units
+    for {set i 0} {$i < $units} {incr i} {
+        clamp_unit $prefix[expr {$i + 1}] [expr {$unit_x0 + $i * $pitch}] $cy
+    }
+    set left  [expr {$unit_x0 - $pitch / 2.0}]
+    set right [expr {$unit_x0 + ($units - 0.5) * $pitch}]
+    for {set i 0} {$i <= $units} {incr i} {
+        set x [expr {$left + $i * $pitch}]
+        rect m2 [expr {$x - 0.15}] [expr {$cy - 4.22}] [expr {$x + 0.15}] [expr {$line_y + 1.0}]
+    }
+    rect m2 [expr {$left - 0.15}] $line_y [expr {$right + 0.15}] [expr {$line_y + 1.0}]
+    return [list $left $right]
+}
+
+lassign [clamp_row XT $row_top [expr {$row_top + 4.95}]] row_left row_right
+clamp_row XB $row_bot [expr {$row_bot + 4.95}]
+
+# MN_TOP p-well on VMID along the bottom ring side
+kit via1_draw $row_left [expr {$row_top - 4.70}] $row_right [expr {$row_top - 4.44}]
+kit via2_draw $row_left [expr {$row_top - 4.72}] $row_right [expr {$row_top - 4.44}]
+
+# ---- deep n-well of MN_TOP ----------------------------------------------------
+set dnw_x1 [expr {$row_left - 2.2}]
+set dnw_x2 [expr {$row_right + 2.2}]
+set dnw_y1 [expr {$row_top - 4.745 - 2.2}]
+set dnw_y2 [expr {$row_top + 7.5}]
+box [um $dnw_x1] [um $dnw_y1] [um $dnw_x2] [um $dnw_y2]
+units internal
+sky130::deep_nwell_draw
+units microns
+kit mcon_draw [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 - 0.115}] [expr {$dnw_x2 - 1.0}] [expr {$dnw_y1 + 0.055}] horz
+kit via1_draw [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 - 0.175}] [expr {$dnw_x2 - 1.0}] [expr {$dnw_y1 + 0.115}]
+kit via2_draw [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 - 0.175}] [expr {$dnw_x2 - 1.0}] [expr {$dnw_y1 + 0.115}]
+
+# ---- clamp buses, met3 and met4 ---------------------------------------------------
+set bus_x1 $row_left
+set bus_x2 $row_right
+set sc_y     [list 0.0 [expr {$row_bot - 0.3}]]
+set vmid_y   [list [expr {$row_bot + 0.3}] [expr {$row_top - 0.3}]]
+set vdd33_y  [list [expr {$row_top + 0.3}] 37.5]
+
+foreach band [list $sc_y $vmid_y $vdd33_y] {
+    lassign $band y1 y2
+    rect m3 $bus_x1 $y1 $bus_x2 $y2
+    rect m4 $bus_x1 $y1 $bus_x2 $y2
+    kit via3_draw [expr {$bus_x1 + 3.0}] [expr {$y1 + 0.3}] [expr {$bus_x2 - 0.3}] [expr {$y2 - 0.3}]
+}
+rect m5 $bus_x1 [lindex $vdd33_y 0] $bus_x2 [lindex $vdd33_y 1]
+kit via4_draw [expr {$bus_x1 + 3.0}] [expr {$row_top + 0.8}] [expr {$bus_x2 - 0.5}] 37.0
+
+# ==========================================================================
+# Control area
+# ==========================================================================
+
+set mid_x    [expr {($row_left + $row_right) / 2.0}]
+set ring_x1  12.0
+set ring_x2  351.0
+set ring_y1  36.5
+set ring_y2  134.5
+set pmos_top 92.0
+set nmos_bot 45.5
+
+proc X {u} {
+    global mid_x side
+    return [expr {$mid_x + $side * $u}]
+}
+
+# ---- n-well guard ring on VDD33 ---------------------------------------------------
+foreach {x1 y1 x2 y2} [list $ring_x1 $ring_y1 $ring_x2 $ring_y1  $ring_x1 $ring_y2 $ring_x2 $ring_y2 \
+        $ring_x1 $ring_y1 $ring_x1 $ring_y2  $ring_x2 $ring_y1 $ring_x2 $ring_y2] {
+    rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+}
+kit guard_ring_draw $ring_x1 $ring_y1 $ring_x2 $ring_y2 nsc nsd
+foreach {xa xb} [list 22.0 [expr {$mid_x - 3.0}] [expr {$mid_x + 3.0}] 340.0] {
+    kit mcon_draw $xa [expr {$ring_y1 - 0.085}] $xb [expr {$ring_y1 + 0.085}] horz
+    kit via1_draw $xa [expr {$ring_y1 - 0.14}] $xb [expr {$ring_y1 + 0.14}]
+    kit via2_draw $xa [expr {$ring_y1 - 0.14}] $xb [expr {$ring_y1 + 0.14}]
+}
+
+# ---- VDD33 on met5 over the drivers ---------------------------------------------------
+rect m5 134.0 [lindex $vdd33_y 0] 229.0 [expr {$ring_y2 + 1.0}]
+
+# ---- VMID, VSS and GB beyond the row ends -----------------------------------------------
+foreach layer {m3 m4} {
+    rect $layer 6.0 [lindex $vmid_y 0] $bus_x1 [lindex $vmid_y 1]
+    rect $layer 6.0 [lindex $vmid_y 0] 17.0 46.25
+}
+kit via3_draw 6.3 [expr {[lindex $vmid_y 0] + 0.3}] 16.7 [expr {[lindex $vmid_y 1] - 0.3}]
+rect m4 $bus_x2 [lindex $vmid_y 0] 357.0 [lindex $vmid_y 1]
+rect m4 352.0 [lindex $vmid_y 0] 357.0 98.7
+
+set vss_x 349.25
+rect m1 [expr {$row_right - 0.6}] [expr {$row_bot - 0.4}] 350.5 [expr {$row_bot + 0.4}]
+kit via1_draw 348.2 [expr {$row_bot - 0.3}] 350.3 [expr {$row_bot + 0.3}]
+kit via2_draw 348.2 [expr {$row_bot - 0.3}] 350.3 [expr {$row_bot + 0.3}]
+rect m3 348.0 [expr {$row_bot - 0.4}] 350.5 46.25
+
+set gb_x 346.5
+rect m2 $row_right [expr {$row_bot + 4.95}] [expr {$gb_x + 0.15}] [expr {$row_bot + 5.95}]
+rect m2 [expr {$gb_x - 0.15}] [expr {$row_bot + 4.95}] [expr {$gb_x + 0.15}] 74.4
+
+# ---- p+ guard ring on VSS around detectors and drivers --------------------------------------
+kit subconn_guard_draw 133.7 40.3 229.1 104.5
+ring_metal [expr {(133.7 + 229.1) / 2.0}] [expr {(40.3 + 104.5) / 2.0}] [expr {(229.1 - 133.7) / 2.0}] [expr {(104.5 - 40.3) / 2.0}]
+kit via1_draw 228.97 45.0 229.23 45.6
+kit via2_draw 228.96 45.0 229.24 45.6
+
+# ==========================================================================
+# Detector and driver, one a half
+# ==========================================================================
+# The upper half lies left of the centre line and the lower half right of
+# it, mirrored. Channel tracks on metal2 join the NMOS row to the PMOS row.
+
+proc tie_down {x y} {
+    kit via1_draw [expr {$x - 0.13}] [expr {$y - 0.175}] [expr {$x + 0.13}] [expr {$y + 0.085}]
+    kit via2_draw [expr {$x - 0.2}]  [expr {$y - 0.195}] [expr {$x + 0.2}]  [expr {$y + 0.085}]
+}
+
+proc track {y ua ub} {
+    rect m2 [X $ua] [expr {$y - 0.2}] [X $ub] [expr {$y + 0.2}]
+}
+
+proc half {tag} {
+    global side mid_x pmos_top nmos_bot
+
+    set t_trig 71.0
+    set t_vh   71.8
+    set t_rc   72.6
+    set t_mid  73.4
+    set t_out  74.2
+    set t_blk  75.0
+
+    # ---- NMOS row, sources on the VL rail ----
+    set y0 $nmos_bot
+    set n1 [mos n ${tag}N1 [X 3.9]  [expr {$y0 + 1.0}] 2.0  0.15 1 [expr {-$side}] 0 0]
+    set n2 [mos n ${tag}N2 [X 7.4]  [expr {$y0 + 3.0}] 6.0  0.15 2 [expr {-$side}] 0 0]
+    set n3 [mos n ${tag}N3 [X 13.3] [expr {$y0 + 5.0}] 10.0 0.15 8 [expr {-$side}] 0 0]
+    set nb [mos n ${tag}NB [X 43.5] [expr {$y0 + 2.0}] 4.0  0.15 1 $side 0 0]
+    rect m3 [X 1.5] [expr {$y0 - 1.2}] [X 46.0] [expr {$y0 + 0.75}]
+    foreach u {3.9 7.4 13.3 43.5} { tie_down [X $u] [expr {$y0 - 0.785}] }
+    foreach u {3.9 7.4 13.3 43.5} { v2 [X $u] [expr {$y0 + 0.45}] }
+    foreach u {12.0 14.6} { v2 [X $u] [expr {$y0 + 0.45}] }
+
+    # ---- RC resistor, turned so that both ends face the channel ----
+    set seg   22.935
+    set ring  [expr {$seg / 2.0 + 0.565}]
+    place sky130_fd_pr__res_high_po_0p35 ${tag}R [X 32.0] 56.4 w 0.35 l $seg nx 20 snake 1 guard 1
+    select cell ${tag}R
+    upsidedown
+    select clear
+    ring_metal [X 32.0] 56.4 8.625 $ring
+    rect m3 [X 24.0] 43.9 [X 40.0] 44.4
+    tie_down [X 32.0] [expr {56.4 - $ring}]
+    foreach u {24.115 39.885} {
+        set x [X $u]
+        kit mcon_draw [expr {$x - 0.085}] 66.0 [expr {$x + 0.085}] 67.8 vert
+        kit via1_draw [expr {$x - 0.13}]  66.0 [expr {$x + 0.13}]  67.8
+        kit via2_draw [expr {$x - 0.2}]   66.2 [expr {$x + 0.2}]   67.6
+    }
+
+    # ---- PMOS row, tops aligned under the VH rail ----
+    set y1 $pmos_top
+    set p1 [mos p ${tag}P1 [X 3.9]  [expr {$y1 - 2.0}] 4.0  0.25 1  [expr {-$side}] 0 0]
+    set p2 [mos p ${tag}P2 [X 8.0]  [expr {$y1 - 3.0}] 6.0  0.25 4  [expr {-$side}] 0 0]
+    set w1 [mos p ${tag}W1 [X 13.6] [expr {$y1 - 5.0}] 10.0 0.25 2  [expr {-$side}] 0 $side]
+    set w2 [mos p ${tag}W2 [X 17.6] [expr {$y1 - 5.0}] 10.0 0.25 2  $side [expr {-$side}] 0]
+    set p3 [mos p ${tag}P3 [X 25.5] [expr {$y1 - 7.5}] 15.0 0.25 16 [expr {-$side}] 0 $side]
+    set ps [mos p ${tag}PS [X 37.2] [expr {$y1 - 7.5}] 15.0 0.25 16 $side [expr {-$side}] 0]
+    rect nwell [X 2.795] [expr {$y1 - 7.095}] [X 9.915] [expr {$y1 + 1.095}]
+    rect nwell [X 12.225] [expr {$y1 - 16.095}] [X 42.355] [expr {$y1 + 1.095}]
+
+    # VH rail and the source taps under it
+    rect m4 [X 1.5] [expr {$y1 - 0.75}] [X 52.0] [expr {$y1 + 1.5}]
+    foreach u {3.9 7.4 8.6 13.6 21.5 24.5 27.5 30.0} {
+        v23 [X $u] [expr {$y1 - 0.45}]
+    }
+    rect m1 [X 3.06] [expr {$y1 + 0.715}] [X 9.65] [expr {$y1 + 0.945}]
+    kit via1_draw [expr {[X 9.3] - 0.13}] [expr {$y1 + 0.7}] [expr {[X 9.3] + 0.13}] [expr {$y1 + 0.96}]
+    kit via2_draw [expr {[X 9.3] - 0.2}] [expr {$y1 + 0.69}] [expr {[X 9.3] + 0.2}] [expr {$y1 + 0.97}]
+    kit via3_draw [expr {[X 9.3] - 0.2}] [expr {$y1 + 0.63}] [expr {[X 9.3] + 0.2}] [expr {$y1 + 1.03}]
+    rect m3 [expr {[X 9.3] - 0.3}] [expr {$y1 + 0.53}] [expr {[X 9.3] + 0.3}] [expr {$y1 + 1.13}]
+
+    # output-stage well: rings joined on metal1, tied to the ties' drains
+    rect m1 [X 12.49] [expr {$y1 + 0.715}] [X 42.09] [expr {$y1 + 0.945}]
+    m3v [X 15.6] [expr {$y1 - 7.5}] [expr {$y1 - 2.5}]
+    rect m3 [expr {[X 15.6] - 0.2}] [expr {$y1 - 2.5}] [expr {[X 15.6] + 0.2}] [expr {$y1 + 0.83}]
+    kit via1_draw [expr {[X 15.6] - 0.13}] [expr {$y1 + 0.7}] [expr {[X 15.6] + 0.13}] [expr {$y1 + 0.96}]
+    kit via2_draw [expr {[X 15.6] - 0.2}] [expr {$y1 + 0.69}] [expr {[X 15.6] + 0.2}] [expr {$y1 + 0.97}]
+
+    # pull, between the output device and the series device
+    m3v [X 31.35] [expr {$y1 - 11.3}] [expr {$y1 - 3.7}]
+
+    # ---- channel ----
+    track $t_trig 3.9 5.8
+    track $t_vh   19.26 44.84
+    track $t_rc   2.535 108.64
+    track $t_mid  7.4 20.06
+    track $t_out  [expr {$side < 0 ? 0.5 : 11.94}] 46.0
+    track $t_blk  42.64 46.5
+
+    m3v [X 2.535] [expr {$y0 + 2.0}] [expr {$y1 - 2.0}]
+    v2  [X 2.535] $t_rc
+    m3v [X 3.9]   [expr {$y0 + 1.5}] [expr {$y1 - 3.0}]
+    v2  [X 3.9]   $t_trig
+    m3v [X 5.8]   [expr {$y0 + 3.0}] [expr {$y1 - 3.0}]
+    v2  [X 5.8]   $t_trig
+    m3v [X 7.4]   [expr {$y0 + 4.5}] [expr {$y1 - 4.5}]
+    v2  [X 7.4]   $t_mid
+    m3v [X 10.26] [expr {$y0 + 5.0}] $t_mid
+    m3v [X 20.06] $t_mid [expr {$y1 - 7.5}]
+    m3v [X 13.3]  [expr {$y0 + 7.5}] $t_out
+    m3v [X 11.94] $t_out [expr {$y1 - 5.0}]
+    m3v [X 17.6]  $t_out [expr {$y1 - 7.5}]
+    m3v [X 35.0]  $t_out [expr {$y1 - 11.3}]
+    m3v [X 43.5]  [expr {$y0 + 3.0}] $t_blk
+    m3v [X 42.64] $t_blk [expr {$y1 - 7.5}]
+    m3v [X 44.84] [expr {$y0 + 2.0}] $t_vh
+    m3v [X 39.885] 66.9 $t_vh
+    m3v [X 24.115] 66.9 $t_rc
+    m3v [X 19.26] $t_vh [expr {$y1 - 5.0}]
+    rect m3 [expr {[X 19.26] - 0.2}] [expr {$y1 - 5.0}] [expr {[X 19.26] + 0.2}] [expr {$y1 - 0.25}]
+    v3 [X 19.26] [expr {$y1 - 0.45}]
+
+    # ---- coupling and RC capacitors ----
+    m3v [X 46.0] $t_out 104.0
+    rect m3 [X 46.0] 103.6 [X 63.0] 104.4
+    rect m4 [expr {[X 108.64] - 0.35}] [expr {$t_rc - 0.35}] [expr {[X 108.64] + 0.35}] 93.2
+    v23 [X 108.64] $t_rc
+}
+
+# ---- MIM arrays ------------------------------------------------------------------------------
+# The generator leaves the array's four units apart: the bottom plates are
+# joined on met3 across the middle gap and the top plates by a met4 bar above.
+proc mim_array {name cx cy unit flip} {
+    place sky130_fd_pr__cap_mim_m3_1 $name $cx $cy w $unit l $unit nx 2 ny 2
+    set sign 1
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+        set sign -1
+    }
+    set half_y [expr {$unit + 1.6}]
+    rect m3 [expr {$cx - 0.6}] [expr {$cy - $half_y + 0.6}] [expr {$cx + 0.6}] [expr {$cy + $half_y - 0.6}]
+    set tabs [list [expr {$cx - $sign * ($unit / 2.0 + 2.26)}] [expr {$cx + $sign * ($unit / 2.0 + 0.8)}]]
+    foreach x $tabs {
+        rect m4 [expr {$x - 0.26}] [expr {$cy + $half_y}] [expr {$x + 0.26}] [expr {$cy + $half_y + 1.5}]
+    }
+    rect m4 [expr {[lindex $tabs 0] - 0.26}] [expr {$cy + $half_y + 0.5}] [expr {[lindex $tabs 1] + 0.26}] [expr {$cy + $half_y + 1.5}]
+    return [expr {$cy + $half_y + 1.0}]
+}
+
+# ---- halves ------------------------------------------------------------------------------------
+set side -1
+half U
+kit via4_draw [X 44.0] [expr {$pmos_top - 0.55}] [X 2.0] [expr {$pmos_top + 1.3}]
+set dnw [list [X 46.0] 42.3 [X 1.2] 70.3]
+box values [um [X 46.0]] 42.3 [um [X 1.2]] 70.3
+units internal
+sky130::deep_nwell_draw
+units microns
+kit mcon_draw [X 40.0] [expr {42.3 - 0.115}] [X 3.0] [expr {42.3 + 0.055}] horz
+kit via1_draw [X 40.0] [expr {42.3 - 0.175}] [X 3.0] [expr {42.3 + 0.115}]
+kit via2_draw [X 40.0] [expr {42.3 - 0.175}] [X 3.0] [expr {42.3 + 0.115}]
+rect m3 [X 40.0] 42.0 [X 3.0] 44.4
+rect m3 [X 46.0] [expr {$nmos_bot - 1.2}] 6.0 [expr {$nmos_bot + 0.75}]
+
+set side 1
+half L
+rect m3 [X 46.0] [expr {$nmos_bot - 1.2}] 350.5 [expr {$nmos_bot + 0.75}]
+track 74.2 46.0 [expr {$gb_x - $mid_x + 0.15}]
+
+# GT drops to the upper row's gate line
+rect m2 [expr {$mid_x - 0.65}] [expr {$row_top + 4.95}] [expr {$mid_x - 0.35}] 74.4
+
+# ---- capacitors ---------------------------------------------------------------------------------
+set side -1
+set bar_cu [mim_array XCU [X 78.34] 72.1 26.5 1]
+set bar_cd [mim_array XCDU [X 134.69] 67.85 22.25 0]
+place sky130_fd_pr__cap_mim_m3_1 XCCU [X 78.34] 117.7 w 30 l 30
+rect m4 [expr {[X 78.34] - 3.0}] [expr {$bar_cu - 0.5}] [expr {[X 78.34] + 3.0}] 103.5
+rect m4 [X 134.69] [expr {$bar_cd - 0.5}] [X 108.29] [expr {$bar_cd + 0.5}]
+
+set side 1
+set bar_cl [mim_array XCL [X 78.34] 70.6 25 0]
+set bar_cd [mim_array XCDL [X 134.69] 67.85 22.25 1]
+place sky130_fd_pr__cap_mim_m3_1 XCCL [X 78.34] 117.7 w 30 l 30
+select cell XCCL
+sideways
+select clear
+rect m4 [expr {[X 78.34] - 3.0}] [expr {$bar_cl - 0.5}] [expr {[X 78.34] + 3.0}] 103.5
+rect m4 [X 134.69] [expr {$bar_cd - 0.5}] [X 108.29] [expr {$bar_cd + 0.5}]
+rect m4 [X 78.34] [expr {$bar_cl - 0.5}] 357.0 [expr {$bar_cl + 0.5}]
+
+# ==========================================================================
+# Bias stacks
+# ==========================================================================
+# Each PMOS has a dummy finger on either side in its own well. The left
+# dummy is shorted to the source and the right one to the drain.
+
+proc bias_pmos {name cx cy up} {
+    place sky130_fd_pr__pfet_01v8 $name $cx $cy w 3.0 l 4.0 nf 3 guard 1
+    ring_metal $cx $cy 7.005 2.33
+    set s [expr {$up ? 1 : -1}]
+    foreach x [list -6.435 -2.145] { kit via1_draw [expr {$cx + $x - 0.13}] [expr {$cy + $s * 0.3}] [expr {$cx + $x + 0.13}] [expr {$cy + $s * 1.2}] }
+    foreach x [list 2.145 6.435]   { kit via1_draw [expr {$cx + $x - 0.13}] [expr {$cy - $s * 0.3}] [expr {$cx + $x + 0.13}] [expr {$cy - $s * 1.2}] }
+    kit via1_draw [expr {$cx - 4.42}] [expr {$cy + $s * 1.69}] [expr {$cx - 4.16}] [expr {$cy + $s * 1.95}]
+    foreach x [list 0.0 4.29] { kit via1_draw [expr {$cx + $x - 0.13}] [expr {$cy - $s * 1.69}] [expr {$cx + $x + 0.13}] [expr {$cy - $s * 1.95}] }
+    rect m2 [expr {$cx - 6.62}] [expr {$cy + $s * 1.64}] [expr {$cx - 1.96}] [expr {$cy + $s * 2.0}]
+    rect m2 [expr {$cx - 0.2}]  [expr {$cy - $s * 1.64}] [expr {$cx + 6.62}] [expr {$cy - $s * 2.0}]
+    foreach x [list -6.435 -2.145] { rect m2 [expr {$cx + $x - 0.18}] [expr {$cy + $s * 0.25}] [expr {$cx + $x + 0.18}] [expr {$cy + $s * 2.0}] }
+    foreach x [list 2.145 6.435]   { rect m2 [expr {$cx + $x - 0.18}] [expr {$cy - $s * 0.25}] [expr {$cx + $x + 0.18}] [expr {$cy - $s * 2.0}] }
+    kit via1_draw [expr {$cx - 4.42}] [expr {$cy + $s * 2.2}] [expr {$cx - 4.16}] [expr {$cy + $s * 2.46}]
+    rect m2 [expr {$cx - 4.47}] [expr {$cy + $s * 1.64}] [expr {$cx - 4.11}] [expr {$cy + $s * 2.51}]
+}
+
+set bias_y 99.0
+bias_pmos XPU1 [expr {$mid_x - 24.8}] $bias_y 1
+bias_pmos XPL1 [expr {$mid_x - 8.3}]  $bias_y 1
+bias_pmos XPU2 [expr {$mid_x + 8.3}]  $bias_y 0
+bias_pmos XPL2 [expr {$mid_x + 24.8}] $bias_y 0
+
+# UPPER and LOWER under the row
+set upper_y 95.2
+set lower_y 94.4
+rect m3 [expr {$mid_x - 22.0}] [expr {$upper_y - 0.2}] [expr {$mid_x + 5.0}] [expr {$upper_y + 0.2}]
+foreach x [list [expr {$mid_x - 22.0}] [expr {$mid_x + 5.0}]] {
+    rect m2 [expr {$x - 0.2}] [expr {$upper_y - 0.2}] [expr {$x + 0.2}] [expr {$bias_y - 1.7}]
+    v2 $x $upper_y
+}
+rect m3 [expr {$mid_x - 5.0}] [expr {$lower_y - 0.2}] [expr {$mid_x + 22.0}] [expr {$lower_y + 0.2}]
+foreach x [list [expr {$mid_x - 5.0}] [expr {$mid_x + 22.0}]] {
+    rect m2 [expr {$x - 0.2}] [expr {$lower_y - 0.2}] [expr {$x + 0.2}] [expr {$bias_y - 1.7}]
+    v2 $x $lower_y
+}
+
+# VMID over the row, fed from the lower half's VH rail
+set vmid_top 102.8
+rect m3 [expr {$mid_x - 10.5}] [expr {$vmid_top - 0.2}] [expr {$mid_x + 11.0}] [expr {$vmid_top + 0.2}]
+foreach x [list [expr {$mid_x - 10.5}] [expr {$mid_x + 11.0}]] {
+    rect m2 [expr {$x - 0.2}] [expr {$bias_y + 1.7}] [expr {$x + 0.2}] [expr {$vmid_top + 0.2}]
+    v2 $x $vmid_top
+}
+rect m4 [expr {$mid_x + 2.6}] [expr {$pmos_top + 1.0}] [expr {$mid_x + 3.4}] [expr {$vmid_top + 0.35}]
+v3 [expr {$mid_x + 3.0}] $vmid_top
+rect m3 [expr {$mid_x + 2.6}] [expr {$vmid_top - 0.2}] [expr {$mid_x + 3.4}] [expr {$vmid_top + 0.2}]
+
+# VSS to the guard ring, VDD33 to met5
+set x [expr {$mid_x + 29.0}]
+rect m2 [expr {$x - 0.2}] [expr {$bias_y + 1.7}] [expr {$x + 0.2}] 104.6
+kit via1_draw [expr {$x - 0.13}] 104.37 [expr {$x + 0.13}] 104.63
+set x [expr {$mid_x - 29.0}]
+rect m2 [expr {$x - 0.2}] [expr {$bias_y + 1.7}] [expr {$x + 0.2}] 103.0
+rect m3 [expr {$x - 0.8}] 102.4 [expr {$x + 0.8}] 104.0
+rect m4 [expr {$x - 0.8}] 102.4 [expr {$x + 0.8}] 104.0
+v2 $x 102.8
+v3 $x 103.2
+kit via4_draw [expr {$x - 0.6}] 102.6 [expr {$x + 0.6}] 103.8
+
+# ==========================================================================
+# Ports
+# ==========================================================================
+
+pin VDD33 m5 $mid_x 135.0
+pin VMID  m4 11.5 30.0
+pin SC    m4 [expr {$bus_x1 + 1.5}] 3.85
+pin VSS   m3 $vss_x 30.0
+pin GT    m2 [expr {$row_left + 1.0}] [expr {$row_top + 5.45}]
+pin GB    m2 [expr {$row_left + 1.0}] [expr {$row_bot + 5.45}]
+pin BLKU  m2 [expr {$mid_x - 46.2}] 75.0
+pin BLKL  m2 [expr {$mid_x + 46.2}] 75.0
+pin UPPER m3 [expr {$mid_x - 15.0}] $upper_y
+pin LOWER m3 [expr {$mid_x + 15.0}] $lower_y
+
+gds write cr_core.gds
+quit -noprompt
