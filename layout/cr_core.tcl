@@ -37,6 +37,28 @@ proc place {device name cx cy args} {
     select clear
 }
 
+# Drawn well areas, kept per net for the printed figures
+proc well_note {net x1 y1 x2 y2 {inset 0}} {
+    global wells
+    set w [expr {abs($x2 - $x1)}]
+    set h [expr {abs($y2 - $y1)}]
+    set area [expr {$w * $h}]
+    set perimeter [expr {2.0 * ($w + $h)}]
+    if {$inset > 0} {
+        set wi [expr {$w - 2.0 * $inset}]
+        set hi [expr {$h - 2.0 * $inset}]
+        set area [expr {$area - $wi * $hi}]
+        set perimeter [expr {$perimeter + 2.0 * ($wi + $hi)}]
+    }
+    lassign [dict get $wells $net] a p
+    dict set wells $net [list [expr {$a + $area}] [expr {$p + $perimeter}]]
+}
+set wells [dict create]
+foreach net {dnw_vmid nwell_vdd33 nwell_vmid nwell_upper nwell_lower nwell_dnw_ring_vmid \
+        nwell_drvu_well nwell_drvl_well} {
+    dict set wells $net {0.0 0.0}
+}
+
 proc pin {name layer x y} {
     rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     box [um $x] [um $y] [um $x] [um $y]
@@ -197,10 +219,12 @@ set dnw_x1 [expr {$row_left - 2.2}]
 set dnw_x2 [expr {$row_right + 2.2}]
 set dnw_y1 [expr {$row_top - 4.745 - 2.2}]
 set dnw_y2 [expr {$row_top + 7.5}]
-box [um $dnw_x1] [um $dnw_y1] [um $dnw_x2] [um $dnw_y2]
+box values [um $dnw_x1] [um $dnw_y1] [um $dnw_x2] [um $dnw_y2]
 units internal
 sky130::deep_nwell_draw
 units microns
+well_note dnw_vmid $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
+well_note nwell_dnw_ring_vmid [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}] 1.43
 kit mcon_draw [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 - 0.115}] [expr {$dnw_x2 - 1.0}] [expr {$dnw_y1 + 0.055}] horz
 kit via1_draw [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 - 0.175}] [expr {$dnw_x2 - 1.0}] [expr {$dnw_y1 + 0.115}]
 kit via2_draw [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 - 0.175}] [expr {$dnw_x2 - 1.0}] [expr {$dnw_y1 + 0.115}]
@@ -244,6 +268,7 @@ foreach {x1 y1 x2 y2} [list $ring_x1 $ring_y1 $ring_x2 $ring_y1  $ring_x1 $ring_
     rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
 }
 kit guard_ring_draw $ring_x1 $ring_y1 $ring_x2 $ring_y2 nsc nsd
+well_note nwell_vdd33 [expr {$ring_x1 - 1.0}] [expr {$ring_y1 - 1.0}] [expr {$ring_x2 + 1.0}] [expr {$ring_y2 + 1.0}] 2.0
 foreach {xa xb} [list 22.0 [expr {$mid_x - 3.0}] [expr {$mid_x + 3.0}] 340.0] {
     kit mcon_draw $xa [expr {$ring_y1 - 0.085}] $xb [expr {$ring_y1 + 0.085}] horz
     kit via1_draw $xa [expr {$ring_y1 - 0.14}] $xb [expr {$ring_y1 + 0.14}]
@@ -341,6 +366,8 @@ proc half {tag} {
     set ps [mos p ${tag}PS [X 37.2] [expr {$y1 - 7.5}] 15.0 0.25 16 $side [expr {-$side}] 0]
     rect nwell [X 2.795] [expr {$y1 - 7.095}] [X 9.915] [expr {$y1 + 1.095}]
     rect nwell [X 12.225] [expr {$y1 - 16.095}] [X 42.355] [expr {$y1 + 1.095}]
+    well_note [expr {$side < 0 ? "nwell_vdd33" : "nwell_vmid"}] [X 2.795] [expr {$y1 - 7.095}] [X 9.915] [expr {$y1 + 1.095}]
+    well_note [expr {$side < 0 ? "nwell_drvu_well" : "nwell_drvl_well"}] [X 12.225] [expr {$y1 - 16.095}] [X 42.355] [expr {$y1 + 1.095}]
 
     # VH rail and the source taps under it
     rect m4 [X 1.5] [expr {$y1 - 0.75}] [X 52.0] [expr {$y1 + 1.5}]
@@ -432,6 +459,8 @@ box values [um [X 46.0]] 42.3 [um [X 1.2]] 70.3
 units internal
 sky130::deep_nwell_draw
 units microns
+well_note dnw_vmid [X 46.0] 42.3 [X 1.2] 70.3
+well_note nwell_dnw_ring_vmid [expr {[X 46.0] - 0.4}] 41.9 [expr {[X 1.2] + 0.4}] 70.7 1.43
 kit mcon_draw [X 40.0] [expr {42.3 - 0.115}] [X 3.0] [expr {42.3 + 0.055}] horz
 kit via1_draw [X 40.0] [expr {42.3 - 0.175}] [X 3.0] [expr {42.3 + 0.115}]
 kit via2_draw [X 40.0] [expr {42.3 - 0.175}] [X 3.0] [expr {42.3 + 0.115}]
@@ -488,10 +517,11 @@ proc bias_pmos {name cx cy up} {
 }
 
 set bias_y 99.0
-bias_pmos XPU1 [expr {$mid_x - 24.8}] $bias_y 1
-bias_pmos XPL1 [expr {$mid_x - 8.3}]  $bias_y 1
-bias_pmos XPU2 [expr {$mid_x + 8.3}]  $bias_y 0
-bias_pmos XPL2 [expr {$mid_x + 24.8}] $bias_y 0
+foreach {name dx up net} {XPU1 -24.8 1 nwell_vdd33  XPL1 -8.3 1 nwell_vmid
+                         XPU2  8.3  0 nwell_upper  XPL2 24.8 0 nwell_lower} {
+    bias_pmos $name [expr {$mid_x + $dx}] $bias_y $up
+    well_note $net [expr {$mid_x + $dx - 7.27}] [expr {$bias_y - 2.595}] [expr {$mid_x + $dx + 7.27}] [expr {$bias_y + 2.595}]
+}
 
 # UPPER and LOWER under the row
 set upper_y 95.2
@@ -544,6 +574,37 @@ pin BLKU  m2 [expr {$mid_x - 46.2}] 75.0
 pin BLKL  m2 [expr {$mid_x + 46.2}] 75.0
 pin UPPER m3 [expr {$mid_x - 15.0}] $upper_y
 pin LOWER m3 [expr {$mid_x + 15.0}] $lower_y
+
+# ==========================================================================
+# Figures
+# ==========================================================================
+# Straps are counted in squares across the bus, from the feed edge to the
+# centre of the contacted half of the clamp units. Layers in parallel are
+# listed, not merged.
+
+proc figure {name value} {
+    puts [format "%-30s = %s" $name $value]
+}
+
+set bus_w [expr {$bus_x2 - $bus_x1}]
+figure strap_vdd33_feed_met5_sq [format %.3f [expr {($ring_y2 + 1.0 - [lindex $vdd33_y 1]) / (229.0 - 134.0)}]]
+figure strap_vdd33_sq           [format "%.4f (met3, met4, met5)" [expr {([lindex $vdd33_y 1] - $row_top - 1.925) / $bus_w}]]
+figure strap_vmid_sq            [format "%.4f (met3, met4)" [expr {($row_top - $row_bot - 3.85) / $bus_w}]]
+figure strap_sc_sq              [format "%.4f (met3, met4)" [expr {($row_bot - 1.925) / $bus_w}]]
+figure bus_width_um             [format %.1f $bus_w]
+
+foreach net [dict keys $wells] {
+    lassign [dict get $wells $net] area perimeter
+    figure ${net}_area_um2  [format %.1f $area]
+    figure ${net}_perim_um  [format %.1f $perimeter]
+}
+
+select top cell
+lassign [box values] x1 y1 x2 y2
+select clear
+figure core_width_um  [format %.2f [expr {$x2 - $x1}]]
+figure core_height_um [format %.2f [expr {$y2 - $y1}]]
+figure core_area_um2  [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]]
 
 gds write cr_core.gds
 quit -noprompt
