@@ -12,6 +12,7 @@ XDUT   vdd33  vmid  0  0  gt  gb  blku  blkl  upper  lower  cr_core
 * ---- run ---------------------------------------------------------------------------
 .tran 50p 150n 0 1n
 .meas tran vmax      max v(vdd33)
+.meas tran vhold     max v(vdd33) from=10n to=110n
 .meas tran vmid_max  max v(vmid)
 .control
 set num_threads=1

@@ -7,7 +7,9 @@
 * ---- RC timer ---------------------------------------------------------------
 * 425 kOhm and 4 pF give RC near 1.7 us, so the clamp stays on about 1.2 us.
 * No MOS capacitor: its gate leakage would load the RC node.
-XR    VH   rc   VL   sky130_fd_pr__res_high_po  w=0.35  l=457
+* Drawn as a 20-segment snake, which extraction reads as one body of the
+* length below, so the schematic carries that length.
+XR    VH   rc   VL   sky130_fd_pr__res_high_po  w=0.35  l=458.76
 * 2x2 array of the generator's largest unit, top plate on the RC node
 XC1   rc   VL        sky130_fd_pr__cap_mim_m3_1  w=22.25  l=22.25
 XC2   rc   VL        sky130_fd_pr__cap_mim_m3_1  w=22.25  l=22.25
