@@ -257,6 +257,10 @@ set ring_y2  134.5
 set pmos_top 92.0
 set nmos_bot 45.5
 
+# Detector MIM and rc riser, offsets from the centre line
+set det_cap_u  137.87
+set rc_riser_u 112.31
+
 proc X {u} {
     global mid_x side
     return [expr {$mid_x + $side * $u}]
@@ -319,7 +323,7 @@ proc track {y ua ub} {
 }
 
 proc half {tag} {
-    global side mid_x pmos_top nmos_bot
+    global side mid_x pmos_top nmos_bot rc_riser_u
 
     set t_trig 71.0
     set t_vh   71.8
@@ -335,9 +339,26 @@ proc half {tag} {
     set n3 [mos n ${tag}N3 [X 13.3] [expr {$y0 + 5.0}] 10.0 0.15 8 [expr {-$side}] 0 0]
     set nb [mos n ${tag}NB [X 43.5] [expr {$y0 + 2.0}] 4.0  0.15 1 $side 0 0]
     rect m3 [X 1.5] [expr {$y0 - 1.2}] [X 46.0] [expr {$y0 + 0.75}]
-    foreach u {3.9 7.4 13.3 43.5} { tie_down [X $u] [expr {$y0 - 0.785}] }
+    foreach u {3.9 7.4 13.3 18.0 43.5} { tie_down [X $u] [expr {$y0 - 0.785}] }
     foreach u {3.9 7.4 13.3 43.5} { v2 [X $u] [expr {$y0 + 0.45}] }
     foreach u {12.0 14.6} { v2 [X $u] [expr {$y0 + 0.45}] }
+
+    # ---- park device ----
+    # The 1 um strips are too short for the usual bars, so source, drain and
+    # gate leave on separate metal2 stubs. Both risers start above the VL
+    # rail because wide met3 needs 0.4 um of space.
+    set ym [expr {$y0 + 0.5}]
+    place sky130_fd_pr__nfet_01v8 ${tag}NM [X 18.0] $ym w 1.0 l 0.5 nf 1 guard 1
+    ring_metal [X 18.0] $ym 0.965 1.285
+    kit via1_draw [expr {[X 17.605] - 0.13}] [expr {$ym - 0.5}] [expr {[X 17.605] + 0.13}] [expr {$ym - 0.18}]
+    rect m2 [X 16.4] [expr {$ym - 0.54}] [X 17.735] [expr {$ym - 0.14}]
+    v2 [X 16.6] [expr {$ym - 0.34}]
+    kit via1_draw [expr {[X 18.395] - 0.13}] $ym [expr {[X 18.395] + 0.13}] [expr {$ym + 0.32}]
+    rect m2 [X 18.265] $ym [X 20.21] [expr {$ym + 0.32}]
+    rect m2 [expr {[X 20.06] - 0.15}] $ym [expr {[X 20.06] + 0.15}] [expr {$ym + 1.2}]
+    kit via1_draw [expr {[X 18.0] - 0.16}] [expr {$ym + 0.645}] [expr {[X 18.0] + 0.16}] [expr {$ym + 0.905}]
+    rect m2 [X 16.3] [expr {$ym + 0.645}] [X 18.16] [expr {$ym + 0.905}]
+    rect m2 [X 16.3] [expr {$ym + 0.645}] [X 16.7] [expr {$ym + 1.15}]
 
     # ---- RC resistor, turned so that both ends face the channel ----
     set seg   22.935
@@ -393,10 +414,10 @@ proc half {tag} {
     # ---- channel ----
     track $t_trig 3.9 5.8
     track $t_vh   19.26 44.84
-    track $t_rc   2.535 108.64
+    track $t_rc   2.535 $rc_riser_u
     track $t_mid  7.4 20.06
     track $t_out  [expr {$side < 0 ? 0.5 : 11.94}] 46.0
-    track $t_blk  42.64 46.5
+    track $t_blk  16.5 46.5
 
     m3v [X 2.535] [expr {$y0 + 2.0}] [expr {$y1 - 2.0}]
     v2  [X 2.535] $t_rc
@@ -407,7 +428,9 @@ proc half {tag} {
     m3v [X 7.4]   [expr {$y0 + 4.5}] [expr {$y1 - 4.5}]
     v2  [X 7.4]   $t_mid
     m3v [X 10.26] [expr {$y0 + 5.0}] $t_mid
-    m3v [X 20.06] $t_mid [expr {$y1 - 7.5}]
+    m3v [X 20.06] [expr {$ym + 1.0}] [expr {$y1 - 7.5}]
+    v2  [X 20.06] $t_mid
+    m3v [X 16.5]  [expr {$ym + 0.95}] $t_blk
     m3v [X 13.3]  [expr {$y0 + 7.5}] $t_out
     m3v [X 11.94] $t_out [expr {$y1 - 5.0}]
     m3v [X 17.6]  $t_out [expr {$y1 - 7.5}]
@@ -424,8 +447,8 @@ proc half {tag} {
     # ---- coupling and RC capacitors ----
     m3v [X 46.0] $t_out 104.0
     rect m3 [X 46.0] 103.6 [X 63.0] 104.4
-    rect m4 [expr {[X 108.64] - 0.35}] [expr {$t_rc - 0.35}] [expr {[X 108.64] + 0.35}] 93.2
-    v23 [X 108.64] $t_rc
+    rect m4 [expr {[X $rc_riser_u] - 0.35}] [expr {$t_rc - 0.35}] [expr {[X $rc_riser_u] + 0.35}] 93.2
+    v23 [X $rc_riser_u] $t_rc
 }
 
 # ---- MIM arrays ------------------------------------------------------------------------------
@@ -476,22 +499,24 @@ track 74.2 46.0 [expr {$gb_x - $mid_x + 0.15}]
 rect m2 [expr {$mid_x - 0.65}] [expr {$row_top + 4.95}] [expr {$mid_x - 0.35}] 74.4
 
 # ---- capacitors ---------------------------------------------------------------------------------
+# XCU's capm keeps 1.34 um (capm.11) from the OUT riser at X 46, and the
+# detector array moves out to make room.
 set side -1
-set bar_cu [mim_array XCU [X 78.34] 72.1 26.5 1]
-set bar_cd [mim_array XCDU [X 134.69] 67.85 22.25 0]
+set bar_cu [mim_array XCU [X 79.5] 69.3 29.5 1]
+set bar_cd [mim_array XCDU [X $det_cap_u] 67.85 22.25 0]
 place sky130_fd_pr__cap_mim_m3_1 XCCU [X 78.34] 117.7 w 30 l 30
 rect m4 [expr {[X 78.34] - 3.0}] [expr {$bar_cu - 0.5}] [expr {[X 78.34] + 3.0}] 103.5
-rect m4 [X 134.69] [expr {$bar_cd - 0.5}] [X 108.29] [expr {$bar_cd + 0.5}]
+rect m4 [X $det_cap_u] [expr {$bar_cd - 0.5}] [X [expr {$rc_riser_u - 0.35}]] [expr {$bar_cd + 0.5}]
 
 set side 1
 set bar_cl [mim_array XCL [X 78.34] 70.6 25 0]
-set bar_cd [mim_array XCDL [X 134.69] 67.85 22.25 1]
+set bar_cd [mim_array XCDL [X $det_cap_u] 67.85 22.25 1]
 place sky130_fd_pr__cap_mim_m3_1 XCCL [X 78.34] 117.7 w 30 l 30
 select cell XCCL
 sideways
 select clear
 rect m4 [expr {[X 78.34] - 3.0}] [expr {$bar_cl - 0.5}] [expr {[X 78.34] + 3.0}] 103.5
-rect m4 [X 134.69] [expr {$bar_cd - 0.5}] [X 108.29] [expr {$bar_cd + 0.5}]
+rect m4 [X $det_cap_u] [expr {$bar_cd - 0.5}] [X [expr {$rc_riser_u - 0.35}]] [expr {$bar_cd + 0.5}]
 rect m4 [X 78.34] [expr {$bar_cl - 0.5}] 357.0 [expr {$bar_cl + 0.5}]
 
 # ==========================================================================
