@@ -6,9 +6,13 @@ CONFIG  ?= signoff/cloak_rail.toml
 BENCH   ?= hbm
 CORNER  ?= tt
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS   := cr_bias cr_detector cr_driver cr_clamp cr_testsw cr_core cloak_rail
 
-.PHONY: all netlist test signoff check sim pending crossings clean
+CONFIGS := signoff/cloak_rail.toml signoff/cr_core.toml
+
+.PHONY: all netlist layout layout-png test signoff check sim pending crossings clean
 
 # ---- generated files ------------------------------------------------------------
 all: netlist
@@ -19,6 +23,19 @@ build/cloak_rail.spice: $(addprefix cells/,$(addsuffix .spice,$(CELLS)))
 	mkdir -p build
 	cat $^ > $@
 
+# ---- drawn core -------------------------------------------------------------------
+# Magic runs in its own folder so that no stale cell is read back.
+layout: build/layout/cr_core.gds
+
+build/layout/cr_core.gds: layout/cr_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cr_core.tcl > magic.log 2>&1
+	@grep -E '^[A-Za-z0-9_]+ += ' build/layout/magic.log
+
+layout-png: build/layout/cr_core.gds
+	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py build/layout/cr_core.gds doc/cr_core_layout.png
+
 # ---- tests and sign-off ------------------------------------------------------------
 test:
 	$(PYTHON) -m pytest -q tests
@@ -27,12 +44,16 @@ pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-# Exit status alone is not trusted: the verdict must be PASS or OPEN.
-signoff: pending
-	signoff run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off verdict is not PASS or OPEN" >&2; exit 1; }
+# Exit status alone is not trusted: each verdict must be PASS or OPEN.
+signoff: pending layout
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config | tee build/signoff_$$name.log; \
+	    tail -n 1 build/signoff_$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
+	        || { echo "sign-off verdict of $$config is not PASS or OPEN" >&2; exit 1; }; \
+	done
 
-check: netlist test signoff
+check: netlist test layout signoff
 
 # ---- one bench at one corner ------------------------------------------------------
 sim:
