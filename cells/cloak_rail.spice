@@ -30,7 +30,7 @@ XJNWL   vssc  vmid    sky130_fd_pr__model__parasitic__diode_pd2nw  area=134   pe
 * bias stack wells at the stack midpoints
 XJWU    vssc  upper   sky130_fd_pr__model__parasitic__diode_pd2nw  area=76    perim=40
 XJWL    vssc  lower   sky130_fd_pr__model__parasitic__diode_pd2nw  area=76    perim=40
-* test switch wells: VDD18, and the gate nets that the switches drive
+* VDD18 pin's n-well tap, and the wells of the switches on the gate nets
 XJN18   VSS   VDD18   sky130_fd_pr__model__parasitic__diode_pd2nw  area=120   perim=60
 XJNGT   VSS   gt      sky130_fd_pr__model__parasitic__diode_pd2nw  area=15    perim=16
 XJNGB   VSS   gb      sky130_fd_pr__model__parasitic__diode_pd2nw  area=15    perim=16

@@ -9,6 +9,15 @@ each half. No device spans more than one half, so no gate oxide and no
 drain-source sees more than half the rail in normal operation. The macro
 sinks current and has no other output.
 
+A production tester turns the clamp on by forcing 0.2 V on VDD33 and
+raising TEST. The current that lifts the clamp gates in test mode is drawn
+from the tester's TEST drive (15 to 20 uA over the corners, on the
+schematic), through a PMOS in each half that conducts only while VMID is
+near the 0.2 V test rail. With TEST low the test
+path has nothing to lift a gate with, and on a powered rail its nodes are
+held at VSS. VDD18 supplies no device in this revision, and it carries only
+junction leakage.
+
 The structure follows the 2xVDD-tolerant clamp built only of low-voltage
 devices ("High-Voltage-Tolerant ESD Clamp Circuit With Low Standby Leakage
 in Nanoscale CMOS Process", IEEE Transactions on Electron Devices, vol. 57,
@@ -32,13 +41,14 @@ the clamp is a plain MOS clamp in ngspice.
                                                    │ tap load             │ strap + bus
  VSS pin ──────────────────────────────────────────┴──────────────────────┘
 
- VDD18, TEST ──► cr_testsw ──► pull-ups on GT, GB, BLKU, BLKL, only while VMID is low
+ TEST ──► cr_testsw ──► pull-ups on GT, GB, BLKU, BLKL, only while VMID is low
 ```
 
 The core (cr_core) holds the bias, both detectors, both drivers and the
-clamp array. The top level (cloak_rail) adds the test switch, the rail bus
-and core straps as kit metal resistors, and the well and deep n-well
-junction diodes with drawn-area estimates.
+clamp array, and is drawn (layout/cr_core.tcl, 351.0 x 135.5 um). The top
+level (cloak_rail) adds the test switch, the rail bus and core straps as kit
+metal resistors, and the well and deep n-well junction diodes with the
+areas and perimeters that the layout script prints.
 
 ## 2. Ports
 
@@ -48,46 +58,59 @@ The macro has four ports, listed in the table below.
 |-------|-----------|----------------|-------------------------------------------------|
 | VDD33 | supply    | 2.97 to 3.63 V | protected rail, laser-driver supply             |
 | VSS   | ground    | 0 V            | clamp return and substrate, joined at the pin   |
-| VDD18 | supply    | 1.62 to 1.98 V | test path only, in either order with VDD33      |
-| TEST  | input     | 0 or VDD18     | raised by the production tester, floats low     |
+| VDD18 | supply    | 1.62 to 1.98 V | in either order with VDD33, supplies no device  |
+| TEST  | input     | 0 or VDD18     | raised by the tester, supplies the test path    |
 
 ## 3. Results
 
 The table below is the worst figure of each row of the specification, and
-of the project's own rows, from `signoff run signoff/cloak_rail.toml` on the
-schematic netlists (no layout is drawn yet). Corners are tt 27 C at 3.3 V,
-ss -40 C at 2.97 V with high R and C, and ff 85 C at 3.63 V with low R and
-C. Rows with temperatures or supplies of their own add those at every corner.
+of the project's own rows, from `signoff run signoff/cloak_rail.toml` in the
+CI run of this revision. Corners are tt 27 C at 3.3 V, ss -40 C at 2.97 V
+with high R and C, and ff 85 C at 3.63 V with low R and C. Rows with
+temperatures or supplies of their own add those at every corner. Every row
+of this configuration is simulated on the schematic netlists; the drawn core
+is signed off on its own (last row), and moving these rows onto its
+extraction is on the pending list.
 
-| Row                    | Limit        | Worst      | Where                          | Netlist   |
-|------------------------|--------------|------------|--------------------------------|-----------|
-| stress_oxide           | ≤ 1.98 V     | 1.891 V    | ss 85 C, 3.63 V, VDD18 1.98 V  | schematic |
-| stress_ds              | ≤ 1.98 V     | 1.904 V    | ss 85 C, 3.63 V, VDD18 1.98 V  | schematic |
-| idd_typ                | ≤ 200 nA     | 3.76 nA    | tt 27 C, 3.3 V                 | schematic |
-| leak_hot               | ≤ 2000 nA    | 105 nA     | ff 85 C, 3.63 V                | schematic |
-| leak_hot_stretch       | ≤ 500 nA     | 105 nA     | ff 85 C, 3.63 V                | schematic |
-| hbm_peak_tt            | ≤ 5.0 V      | 3.19 V     | tt                             | schematic |
-| hbm_peak               | ≤ 5.0 V      | 3.56 V     | ss 85 C                        | schematic |
-| hbm_oxide              | ≤ 3.6 V      | 1.80 V     | ss 85 C                        | schematic |
-| hbm4k_peak (stretch)   | ≤ 6.0 V      | 4.65 V     | tt                             | schematic |
-| on_time                | ≥ 600 ns     | 907 ns     | ff                             | schematic |
-| ramp_current           | ≤ 100 uA     | 0.35 uA    | tt, 3.63 V                     | schematic |
-| step_current           | ≤ 100 uA     | 43.9 uA    | ff, 3.3 V                      | schematic |
-| test_on                | ≥ 20 mA      | 114 mA     | ss (VDD18 1.62 V)              | schematic |
-| bias_error             | ≤ 165 mV     | 18.8 mV    | ss 85 C, 2.97 V, 20 samples    | schematic |
-| model_peak             | ≤ 10 %       | not built  |                                | pending   |
-| stress_oxide_vdd18_low | ≤ 1.98 V     | 1.862 V    | ss -40 C, 3.63 V, VDD18 1.62 V | schematic |
-| stress_ds_vdd18_low    | ≤ 1.98 V     | 1.862 V    | ss -40 C, 3.63 V, VDD18 1.62 V | schematic |
+| Row                   | Limit      | Worst       | Where                              | Netlist   |
+|-----------------------|------------|-------------|------------------------------------|-----------|
+| stress_oxide          | ≤ 1.98 V   | 1.845 V     | ff -40 C, 3.63 V, VDD18 1.98 V     | schematic |
+| stress_ds             | ≤ 1.98 V   | 1.889 V     | ff 85 C, 3.63 V, VDD18 1.98 V      | schematic |
+| bias_startup          | ≤ 165 mV   | 19.4 mV     | ff -40 C, 3.63 V, VDD18 0 V        | schematic |
+| idd_typ               | ≤ 200 nA   | 3.75 nA     | tt 27 C, 3.3 V                     | schematic |
+| leak_hot              | ≤ 2000 nA  | 106 nA      | ff 85 C, 3.63 V                    | schematic |
+| leak_hot_stretch      | ≤ 500 nA   | 106 nA      | ff 85 C, 3.63 V                    | schematic |
+| hbm_peak_tt           | ≤ 5.0 V    | 3.21 V      | tt                                 | schematic |
+| hbm_peak              | ≤ 5.0 V    | 3.56 V      | ss 85 C                            | schematic |
+| hbm_oxide             | ≤ 3.6 V    | 1.80 V      | ss 85 C                            | schematic |
+| hbm4k_peak (stretch)  | ≤ 6.0 V    | 4.65 V      | tt                                 | schematic |
+| on_time               | ≥ 600 ns   | 909 ns      | ff                                 | schematic |
+| ramp_current          | ≤ 100 uA   | 0.018 uA    | ss 85 C, VDD18 1.98 V              | schematic |
+| step_current          | ≤ 100 uA   | 60.7 uA     | ss 85 C, VDD18 1.62 V              | schematic |
+| test_on               | ≥ 20 mA    | 209 mA      | ss (VDD18 1.62 V)                  | schematic |
+| bias_error            | ≤ 165 mV   | 12.3 mV     | ss 85 C, 2.97 V, 20 samples        | schematic |
+| model_peak            | ≤ 10 %     | not built   |                                    | pending   |
+| test_oxide            | ≤ 1.98 V   | 1.576 V     | tt, VDD18 1.98 V                   | schematic |
+| test_ds               | ≤ 1.98 V   | 1.582 V     | tt, VDD18 1.98 V                   | schematic |
+| test_live_i18         | ≤ 1 uA     | 3.3 pA      | 85 C, VDD18 1.98 V                 | schematic |
+| hbmneg_peak           | ≤ 5.0 V    | 1.51 V      | ss 85 C; ss -40 C has no figure    | pending   |
+| hbmneg_oxide          | ≤ 3.6 V    | 0.91 V      | ss 85 C; ss -40 C has no figure    | pending   |
+| core_clamp_voltage    | ≤ 3.6 V    | 3.46 V      | ss, core alone at 1.33 A           | extracted |
 
-The last two rows are the project's own. They hold the stress bench, which
-raises TEST on a powered rail and lets TEST follow VDD18 up, to VDD18 at
-1.62 V. Every open item is in `signoff/pending`, which `make check` prints.
+The rows below model_peak are the project's own. test_oxide and test_ds hold
+test mode to the stress limit at the top of the VDD18 range,
+test_live_i18 bounds the VDD18 current with TEST raised on a powered rail,
+and the hbmneg rows hold the 2 kV zap of VSS against VDD33. The last row is
+from `signoff run signoff/cr_core.toml`, on the extracted core with 1.33 A
+driven into VDD33. Every open item is in `signoff/pending`, which
+`make check` prints. The crossings of the ranges are recorded in
+doc/crossings.md and the review findings in doc/design_review.rst.
 
 ## 4. Tools and set-up
 
 The project needs the machine's sign-off command `signoff` (`signoff help`),
-ngspice, the sky130A kit under `$PDK_ROOT`, GNU Make and Python 3 with numpy,
-scipy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is
+ngspice, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, GNU
+Make and Python 3 with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, and it is not a sign-off.
 
@@ -98,9 +121,11 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` runs the unit tests, prints the pending list and runs
-`signoff run signoff/cloak_rail.toml`. It fails unless the verdict is PASS or
-OPEN. One bench at one corner runs with `make sim BENCH=hbm CORNER=tt`.
+`make check` runs the unit tests, draws the core (`make layout`), prints the
+pending list and runs `signoff run` on signoff/cloak_rail.toml and
+signoff/cr_core.toml. It fails unless each verdict is PASS or OPEN. One
+bench at one corner runs with `make sim BENCH=hbm CORNER=tt`, and
+`make crossings` runs the records of doc/crossings.md outside CI.
 
 ## 5. Files
 
@@ -109,8 +134,10 @@ The sources are laid out as in the table below.
 | Folder     | Contents                                                           |
 |------------|--------------------------------------------------------------------|
 | cells/     | one SPICE subcircuit a block, and cr_core and cloak_rail above them |
-| benches/   | ngspice decks, one for each bench of the limits file               |
-| scripts/   | stress.py, clamp_current.py (measurements) and merge_fingers.py    |
-| signoff/   | configuration, locked limits and the pending list                  |
-| tests/     | unit tests, cases in tests/cases/, fixtures in tests/fixtures/     |
-| doc/       | plan review results and design failures                            |
+| layout/    | cr_core.tcl, the Magic script that draws the core                  |
+| benches/   | ngspice decks, one for each bench of the configurations            |
+| scripts/   | stress.py, clamp_current.py (measurements), merge_fingers.py, the layout picture and the crossings runs |
+| signoff/   | configurations, locked limits and the pending list                 |
+| crossings/ | the configuration of the crossing corners, used outside CI         |
+| tests/     | unit tests, cases in tests/cases/, fixtures in tests/fixtures/, planted faults in tests/faults/ |
+| doc/       | review results, design failures, crossings and the layout picture  |
