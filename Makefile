@@ -12,7 +12,7 @@ CELLS   := cr_bias cr_detector cr_driver cr_clamp cr_testsw cr_core cloak_rail
 
 CONFIGS := signoff/cloak_rail.toml signoff/cr_core.toml
 
-.PHONY: all netlist layout layout-png test signoff check sim pending crossings clean
+.PHONY: all netlist layout extract layout-png test signoff check sim pending crossings clean
 
 # ---- generated files ------------------------------------------------------------
 all: netlist
@@ -33,6 +33,14 @@ build/layout/cr_core.gds: layout/cr_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cr_core.tcl > magic.log 2>&1
 	@grep -E '^[A-Za-z0-9_]+ += ' build/layout/magic.log
 
+# Fingers are merged in groups of 80, the clamp's unit, so every merged
+# device has a width that the schematic also gives the kit's models.
+extract: build/extracted/cr_core_units.spice
+
+build/extracted/cr_core_units.spice: build/layout/cr_core.gds $(addprefix cells/,$(addsuffix .spice,cr_bias cr_detector cr_driver cr_clamp cr_core))
+	signoff extract signoff/cr_core.toml
+	$(PYTHON) scripts/merge_fingers.py build/extracted/cr_core.spice $@ --most 80
+
 layout-png: build/layout/cr_core.gds
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py build/layout/cr_core.gds doc/cr_core_layout.png
 
@@ -45,7 +53,7 @@ pending:
 	@cat signoff/pending
 
 # Exit status alone is not trusted: each verdict must be PASS or OPEN.
-signoff: pending layout
+signoff: pending layout extract
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config | tee build/signoff_$$name.log; \
@@ -53,7 +61,7 @@ signoff: pending layout
 	        || { echo "sign-off verdict of $$config is not PASS or OPEN" >&2; exit 1; }; \
 	done
 
-check: netlist test layout signoff
+check: netlist test layout extract signoff
 
 # ---- one bench at one corner ------------------------------------------------------
 sim:

@@ -6,8 +6,8 @@ Cloak-Rail clamp current during a 100 us power-up ramp, and after test exit
 .include ../cells/cr_core.spice
 .include ../cells/cloak_rail.spice
 
-* ---- plain power-up, VDD18 already up, TEST low ------------------------------------------
-VA33   a33s  0     pwl(0 0 20u 0 120u {vdd})
+* ---- plain power-up, VDD18 settled, TEST low ---------------------------------------------
+VA33   a33s  0     pwl(0 0 60u 0 160u {vdd})
 VA18   a18   0     {vdd18}
 RA33   a33s  a33   1
 RAT    atest 0     1k
@@ -24,17 +24,16 @@ RBT    btsts btest 50
 XDUTB  b33   0     b18   btest  cloak_rail
 
 * ---- run -------------------------------------------------------------------------------
-* Clamp current is the channel current of MN_BOT, read in the SC wire load.
-.save v(a33) v(b33) @r.xduta.rbuss[i] @r.xdutb.rbuss[i]
+* The clamp current is MN_BOT's channel current, summed by the post script
+* over the devices that the run's netlist holds, so every device current is
+* saved. The SC wire load also carries displacement current.
+.options savecurrents
 .tran 100n 200u 0 500n
 .control
 run
-let clamp_a = 1e6*@r.xduta.rbuss[i]
-let clamp_b = 1e6*@r.xdutb.rbuss[i]
-meas tran ipwr_ua  max clamp_a from=20u to=200u
-meas tran iexit_ua max clamp_b from=60u to=200u
-meas tran itest_ua max clamp_b from=5u  to=40u
-let iclamp_ua = max(ipwr_ua, iexit_ua)
-print iclamp_ua
+let sc_b = 1e6*@r.xdutb.rbuss[i]
+meas tran itest_sc_ua max sc_b from=5e-6 to=40e-6
+set filetype=ascii
+write ramp.raw
 .endc
 .end

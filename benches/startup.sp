@@ -22,9 +22,9 @@ XDUT   vdd33 0     vdd18 test cloak_rail
 .control
 run
 let error_mv = 1000*abs(v(xdut.vmid) - v(xdut.vdd33c)/2)
-let clamp_ua = 1e6*@r.xdut.rbuss[i]
+let sc_ua    = 1e6*@r.xdut.rbuss[i]
 meas tran err_mv     max error_mv from=120u to=1.12m
 meas tran err_end_mv find error_mv at=1.12m
-meas tran iclamp_ua  max clamp_ua from=20u  to=1.12m
+meas tran isc_ua     max sc_ua    from=20e-6 to=1.12e-3
 .endc
 .end

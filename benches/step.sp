@@ -14,14 +14,17 @@ RTEST  test  0     1k
 XDUT   vdd33 0     vdd18 test cloak_rail
 
 * ---- run -------------------------------------------------------------------------------
-* Clamp current is the channel current of MN_BOT, read in the SC wire load.
-.save v(vdd33) v(xdut.vmid) v(xdut.gt) v(xdut.gb) @r.xdut.rbuss[i]
-.tran 10n 320u 0 2u
+* The clamp current is MN_BOT's channel current, summed by the post script.
+* Only the last 21 us are kept, because every device current is saved.
+.options savecurrents
+.tran 10n 320u 299u 2u
 .control
 run
-let clamp = 1e6*@r.xdut.rbuss[i]
 let centre = v(xdut.vmid) - v(vdd33)/2
-meas tran iclamp_ua max clamp  from=299u to=320u
-meas tran vmid_step max centre from=299u to=320u
+let sc     = 1e6*@r.xdut.rbuss[i]
+meas tran vmid_step max centre from=299e-6 to=320e-6
+meas tran isc_ua    max sc     from=299e-6 to=320e-6
+set filetype=ascii
+write step.raw
 .endc
 .end

@@ -21,7 +21,7 @@ XDUT   vdd33 0     vdd18 test cloak_rail
 .control
 run
 let shift   = 1000*(v(xdut.vmid) - v(xdut.vdd33c)/2)
-let clamp   = 1e6*@r.xdut.rbuss[i]
+let sc      = 1e6*@r.xdut.rbuss[i]
 let supply  = -1e6*i(V18)
 let tester  = -1e6*i(VTEST)
 let rail    = -1e6*i(V33)
@@ -30,6 +30,6 @@ meas tran itest_ua  avg tester from=50e-6 to=60e-6
 meas tran i33_ua    avg rail   from=50e-6 to=60e-6
 meas tran i18_peak  max supply from=9e-6  to=60e-6
 meas tran vmid_mv   avg shift  from=50e-6 to=60e-6
-meas tran iclamp_ua max clamp  from=9e-6  to=60e-6
+meas tran isc_ua    max sc     from=9e-6  to=60e-6
 .endc
 .end

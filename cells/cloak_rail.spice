@@ -8,18 +8,26 @@ XCORE  vdd33c  vmid  vssc  sc  gt  gb  blku  blkl  upper  lower  cr_core
 XTSW   VDD18   TEST  vmid  gt  gb  blku  blkl  VSS  cr_testsw
 
 * ---- rail bus and core straps --------------------------------------------------
-* Kit metal resistors as estimated wire loads, met4 at 0.046 Ohm/sq. The
-* bus is 0.11 Ohm a side (0.22 Ohm budget), each strap 0.05 Ohm (0.1 Ohm
-* budget with the VMID strap folded in). MN_BOT sources (sc) and the
-* substrate taps (vssc) meet only at the VSS pin.
-RBUSV   VDD33   busv    sky130_fd_pr__res_generic_m4  w=50  l=120
-RSTRV   busv    vdd33c  sky130_fd_pr__res_generic_m4  w=50  l=54
-RSTRS   sc      bussc   sky130_fd_pr__res_generic_m4  w=50  l=54
-RBUSS   bussc   VSS     sky130_fd_pr__res_generic_m4  w=50  l=120
-RTAP    vssc    VSS     sky130_fd_pr__res_generic_m4  w=10  l=50
+* Kit metal resistors as wire loads, because the extraction holds no
+* resistance. The bus is met4, 0.11 Ohm a side (0.22 Ohm budget). The straps
+* take the squares that layout/cr_core.tcl prints: the VDD33 feed on met5
+* (1.032 sq), the VDD33 band on met3, met4 and met5 (0.0389 sq each) and the
+* SC band on met3 and met4 (0.0188 sq each). The VMID strap (0.0345 sq on
+* met3 and met4, under 1 mOhm) lies inside the core and is not modelled.
+* MN_BOT sources (sc) and the substrate taps (vssc) meet only at the VSS pin.
+RBUSV   VDD33   busv    sky130_fd_pr__res_generic_m4  w=50     l=120
+RFEEDV  busv    feedv   sky130_fd_pr__res_generic_m5  w=95     l=98.04
+RBANDV3 feedv   vdd33c  sky130_fd_pr__res_generic_m3  w=323.2  l=12.57
+RBANDV4 feedv   vdd33c  sky130_fd_pr__res_generic_m4  w=323.2  l=12.57
+RBANDV5 feedv   vdd33c  sky130_fd_pr__res_generic_m5  w=323.2  l=12.57
+RBANDS3 sc      bussc   sky130_fd_pr__res_generic_m3  w=323.2  l=6.08
+RBANDS4 sc      bussc   sky130_fd_pr__res_generic_m4  w=323.2  l=6.08
+RBUSS   bussc   VSS     sky130_fd_pr__res_generic_m4  w=50     l=120
+RTAP    vssc    VSS     sky130_fd_pr__res_generic_m4  w=10     l=50
 
 * ---- well and deep n-well junctions ----------------------------------------------
-* Drawn-area estimates. Extraction drops these diodes, so they stay here.
+* Drawn areas and perimeters from layout/cr_core.tcl. Extraction drops these
+* diodes, so they stay here.
 * The kit's pd2nw (its n-well diode) stands for each n-well junction.
 * DNW under the upper clamp row and the upper-half NMOS, tied to VMID
 XJDN    vssc  vmid    sky130_fd_pr__model__parasitic__diode_ps2dn  area=7166  perim=1649

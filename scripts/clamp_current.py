@@ -125,7 +125,7 @@ def find_mn_bot(path, instance):
             drain, gate, source, body = bound
             if core and gate == core["gb"] and core["sc"] in (drain, source):
                 sign = 1.0 if source == core["sc"] else -1.0
-                devices.append((f"@m.{full}.m{NFET}", sign))
+                devices.append((f"@m.{full}.m{NFET}", sign, drain, source))
             return
         if model not in subckts:
             return
@@ -152,10 +152,14 @@ def find_mn_bot(path, instance):
     return devices
 
 
-def vectors(device):
+def vectors(entry, direction="vds"):
     # [id] is the channel current in the conducting direction, so it keeps its
-    # sign when drain and source swap roles. [vds] restores the direction.
-    return f"{device}[id]", f"{device}[vds]"
+    # sign when drain and source swap roles. [vds], or the drain and source
+    # node voltages where only currents were saved, restore the direction.
+    device, sign, drain, source = entry
+    if direction == "nodes":
+        return [f"{device}[id]"] + [node for node in (drain, source) if node != "0"]
+    return [f"{device}[id]", f"{device}[vds]"]
 
 
 # ==========================================================================
@@ -229,12 +233,21 @@ def read_raw(path, wanted):
 # Clamp current
 # ==========================================================================
 
-def clamp_current(devices, traces):
+def clamp_current(devices, traces, direction="vds"):
     total = 0.0
-    for device, sign in devices:
-        current, vds = (traces[name] for name in vectors(device))
+    for entry in devices:
+        device, sign, drain, source = entry
+        current = traces[f"{device}[id]"]
+        if direction == "nodes":
+            vds = node_voltage(traces, drain) - node_voltage(traces, source)
+        else:
+            vds = traces[f"{device}[vds]"]
         total = total + sign * np.where(vds >= 0.0, current, -current)
     return total
+
+
+def node_voltage(traces, node):
+    return 0.0 if node == "0" else traces[node]
 
 
 # ==========================================================================
@@ -246,7 +259,10 @@ def main(argv=None):
     parser.add_argument("--list", metavar="NETLIST", help="print the .save vectors of the MN_BOT devices")
     parser.add_argument("--raw", metavar="FILE", help="ASCII raw file (set filetype=ascii, write)")
     parser.add_argument("--netlist", metavar="NETLIST", help="netlist that ngspice ran")
-    parser.add_argument("--instance", required=True, metavar="NAME", help="top-level instance, for example XDUT")
+    parser.add_argument("--instance", required=True, action="append", metavar="NAME",
+                        help="top-level instance, for example XDUT; more than one gives the largest peak")
+    parser.add_argument("--direction", choices=("vds", "nodes"), default="vds",
+                        help="take the current's direction from [vds] or from the drain and source node voltages")
     parser.add_argument("--from", dest="start", type=float, default=-np.inf, metavar="SECONDS", help="window start in seconds")
     parser.add_argument("--to", dest="end", type=float, default=np.inf, metavar="SECONDS", help="window end in seconds")
     parser.add_argument("--name", default="iclamp_ua", metavar="TEXT", help="figure name")
@@ -259,27 +275,40 @@ def main(argv=None):
 
     try:
         if args.list:
-            devices = find_mn_bot(args.list, args.instance)
-            print("\n".join(name for device, sign in devices for name in vectors(device)))
+            names = []
+            for instance in args.instance:
+                for entry in find_mn_bot(args.list, instance):
+                    names += [name for name in vectors(entry, args.direction) if name not in names]
+            print("\n".join(names))
             return 0
 
-        devices = find_mn_bot(args.netlist, args.instance)
-        wanted = [name for device, sign in devices for name in vectors(device)]
+        found = {instance: find_mn_bot(args.netlist, instance) for instance in args.instance}
+        wanted = []
+        for devices in found.values():
+            for entry in devices:
+                wanted += [name for name in vectors(entry, args.direction) if name not in wanted]
         time, traces = read_raw(args.raw, wanted)
 
         # Time window
         inside = (time >= args.start) & (time <= args.end)
         if not inside.any():
             raise ClampError(f"no time points between {args.start:g} s and {args.end:g} s")
-        total = clamp_current(devices, traces)[inside]
-        step = np.abs(total).argmax()
+
+        # Peak of each instance, the largest reported
+        peaks = []
+        for instance, devices in found.items():
+            total = clamp_current(devices, traces, args.direction)[inside]
+            step = np.abs(total).argmax()
+            peaks.append((abs(total[step]), total[step], instance, len(devices), time[inside][step]))
     except (ClampError, StressError) as error:
         sys.exit(f"clamp_current.py: {error}")
 
     # Report
     # The peak keeps its sign, so current from SC back into VMID reads negative.
-    print(f"{args.prefix}{args.name} = {total[step] * 1e6:.12g}")
-    print(f"peak of {len(devices)} MN_BOT devices at {time[inside][step]:.4e} s")
+    size, value, instance, count, at = max(peaks)
+    print(f"{args.prefix}{args.name} = {value * 1e6:.12g}")
+    for size, value, instance, count, at in peaks:
+        print(f"peak of {count} MN_BOT devices in {instance}: {value * 1e6:.4g} uA at {at:.4e} s")
     return 0
 
 

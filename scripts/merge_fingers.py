@@ -3,6 +3,7 @@
 # merge_fingers.py     Parallel MOS fingers of an extraction merged
 # ==========================================================================
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -130,7 +131,7 @@ def merged_line(fingers):
     return " ".join(words + [f"{key}={value}" for key, value in params]) + "\n"
 
 
-def merge(path):
+def merge(path, most=None):
     lines = Path(path).read_text(encoding="latin-1").splitlines(keepends=True)
     statements = logical_lines(lines)
 
@@ -154,18 +155,24 @@ def merge(path):
     if not subckts:
         raise MergeError(f"{path}: no .subckt")
 
-    # Output in input order, each group at its first finger
-    first_of = {index: key for index, key in order}
-    dropped = {index for key in groups for index, device in groups[key][1:]}
+    # Chunks of at most `most` fingers, each written at its first finger
+    chunks = []
+    for index, key in order:
+        fingers = groups[key]
+        size = most or len(fingers)
+        chunks += [fingers[start:start + size] for start in range(0, len(fingers), size)]
+    first_of = {chunk[0][0]: chunk for chunk in chunks}
+    dropped = {index for chunk in chunks for index, device in chunk[1:]}
+
     output = []
     for index, (number, physical) in enumerate(statements):
-        if index in first_of and len(groups[first_of[index]]) > 1:
-            output.append(merged_line([device for _, device in groups[first_of[index]]]))
+        if index in first_of and len(first_of[index]) > 1:
+            output.append(merged_line([device for _, device in first_of[index]]))
         elif index not in dropped:
             output.extend(physical)
 
     before = sum(len(fingers) for fingers in groups.values())
-    return output, before, len(groups)
+    return output, before, len(chunks)
 
 
 # ==========================================================================
@@ -173,18 +180,21 @@ def merge(path):
 # ==========================================================================
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        sys.exit("usage: merge_fingers.py IN OUT")
-    source, target = argv
+    parser = argparse.ArgumentParser(description="Merge parallel MOS fingers of an extracted netlist.")
+    parser.add_argument("source", metavar="IN")
+    parser.add_argument("target", metavar="OUT")
+    parser.add_argument("--most", type=int, metavar="N", help="fingers in one merged device at most")
+    args = parser.parse_args(argv)
+    if args.most is not None and args.most < 1:
+        parser.error("--most takes a whole number of at least 1")
 
     try:
-        output, before, after = merge(source)
-        Path(target).write_text("".join(output), encoding="latin-1")
+        output, before, after = merge(args.source, args.most)
+        Path(args.target).write_text("".join(output), encoding="latin-1")
     except (MergeError, OSError) as error:
         sys.exit(f"merge_fingers.py: {error}")
 
-    print(f"{source}: {before} MOS devices before, {after} after")
+    print(f"{args.source}: {before} MOS devices before, {after} after")
     return 0
 
 

@@ -189,6 +189,57 @@ def test_last_transient_plot(tmp_path):
 
 
 # ==========================================================================
+# Direction from node voltages
+# ==========================================================================
+
+# With only [id] saved (savecurrents), the sign comes from each device's own
+# drain and source nodes, which resolve to the top level's vmid and sc.
+TWO_ONE = TWO.replace("XDUT vdd33 vmid 0 sc gt gb 0 0 0 0 cr_core", "XDUT vdd33 vmid 0 sc gt gb 0 0 0 0 cr_core\nXSEC vdd33 vmid2 0 sc2 gt gb 0 0 0 0 cr_core")
+
+
+def node_vectors(id_a, id_b, vmid, sc=(0.0,) * 5):
+    return {f"{A}[id]": id_a, f"{B}[id]": id_b, "vmid": vmid, "sc": sc}
+
+
+def test_node_direction_known_sum(tmp_path):
+    vectors = node_vectors([0.0, 1e-3, 2e-3, 0.5e-3, 0.0], [0.0, 0.25e-3, 1e-3, 0.25e-3, 0.0], [1.65] * 5)
+    figures = measure(tmp_path, TWO, TIME, vectors, "--direction", "nodes")
+
+    assert figures == {"iclamp_ua": pytest.approx(3000.0, rel=1e-9)}
+
+
+def test_node_direction_reverse(tmp_path):
+    vectors = node_vectors([0.0, 1e-3, 0.0, 0.0, 0.0], [0.0, 0.5e-3, 0.0, 0.0, 0.0],
+                           [0.1, -0.2, 0.1, 0.1, 0.1])
+    figures = measure(tmp_path, TWO, TIME, vectors, "--direction", "nodes")
+
+    assert figures["iclamp_ua"] == pytest.approx(-1500.0, rel=1e-9)
+
+
+def test_node_direction_needs_the_nodes(tmp_path):
+    (tmp_path / "run.spice").write_text(TWO)
+    (tmp_path / "run.raw").write_text(raw_text(TIME, {f"{A}[id]": [1e-3] * 5, f"{B}[id]": [1e-3] * 5}))
+    result = run("--raw", tmp_path / "run.raw", "--netlist", tmp_path / "run.spice",
+                 "--instance", "XDUT", "--direction", "nodes")
+
+    assert result.returncode != 0
+    assert "vmid" in result.stderr
+
+
+@pytest.mark.parametrize("first, second", [(4e-3, 7e-3), (7e-3, 4e-3)])
+def test_largest_of_two_instances(tmp_path, first, second):
+    second_a, second_b = f"@m.xsec.xa.{DEVICE}", f"@m.xsec.xb.{DEVICE}"
+    vectors = node_vectors([0.0, first, 0.0, 0.0, 0.0], [0.0] * 5, [1.65] * 5)
+    vectors.update({f"{second_a}[id]": [0.0, 0.0, second, 0.0, 0.0], f"{second_b}[id]": [0.0] * 5,
+                    "xsec.vmid2": [1.65] * 5, "xsec.sc2": [0.0] * 5})
+    vectors["vmid2"] = vectors.pop("xsec.vmid2")
+    vectors["sc2"] = vectors.pop("xsec.sc2")
+    figures = measure(tmp_path, TWO_ONE, TIME, vectors, "--direction", "nodes", "--instance", "XSEC")
+
+    assert figures["iclamp_ua"] == pytest.approx(max(first, second) * 1e6, rel=1e-9)
+
+
+# ==========================================================================
 # Errors
 # ==========================================================================
 

@@ -217,3 +217,38 @@ def test_missing_file(tmp_path):
 
 def test_usage(tmp_path):
     assert run(EXTRACTED).returncode != 0
+
+
+# ==========================================================================
+# Fingers in units
+# ==========================================================================
+
+def test_units_of_eighty(tmp_path):
+    # The clamp's 640 fingers a device come back as the schematic's eight
+    # units of 80, so the kit's width-dependent terms see w=600 as there.
+    result = run(EXTRACTED, tmp_path / "out.spice", "--most", 80)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in mos_lines((tmp_path / "out.spice").read_text()) if " GB " in line or " GT " in line]
+
+    clamp = Counter()
+    for line in lines:
+        values = params(line)
+        if values.get("w") == pytest.approx(600.0):
+            assert values["nf"] == pytest.approx(80.0)
+            clamp[" GB " in line] += 1
+    assert clamp == {True: 8, False: 8}
+
+
+def test_units_keep_total_width(tmp_path):
+    whole = run(EXTRACTED, tmp_path / "whole.spice")
+    units = run(EXTRACTED, tmp_path / "units.spice", "--most", 7)
+    assert whole.returncode == 0 and units.returncode == 0
+
+    def total(name):
+        return sum(params(line)["w"] for line in mos_lines((tmp_path / name).read_text()))
+    assert total("units.spice") == pytest.approx(total("whole.spice"))
+
+
+def test_units_need_a_count(tmp_path):
+    assert run(EXTRACTED, tmp_path / "out.spice", "--most", 0).returncode != 0
+    assert run(EXTRACTED, tmp_path / "out.spice", "--most", "many").returncode != 0
