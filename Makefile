@@ -68,7 +68,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---- records outside CI -------------------------------------------------------------
-crossings:
+crossings: extract
 	bash scripts/crossings.sh
 
 clean:

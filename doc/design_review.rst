@@ -162,28 +162,40 @@ the fix that the design carries, and the bench and row that cover it.
      - The negative zap had no bench and stopped on "timestep too small".
      - low
      - Bench hbmneg. The n-well ring at each deep n-well edge is the same
-       tub as the deep n-well, so its junction is now the deep n-well
-       diode's sidewall rather than a second diode in parallel, which had
-       stalled ngspice at -40 C.
+       tub as the deep n-well, so its junction is the deep n-well diode's
+       sidewall rather than a second diode in parallel, which had stalled
+       ngspice at -40 C. On the extracted core the bench converges at every
+       corner and temperature. On the schematic core ss -40 C still stalls
+       (doc/failures.md section 11), so the bench is limited to 3 minutes a
+       run.
      - hbmneg: the project's rows hbmneg_peak and hbmneg_oxide.
    * - DR-15
      - On the drawn core the SC wire load also carries the displacement
        current of the VMID-to-SC wiring capacitance.
      - high
-     - scripts/clamp_current.py sums the drain currents of the MN_BOT
-       devices found through the run's netlist (the sign taken from vds).
-       Its test repeats the gates-held-off check on a netlist with 1 pF of
-       extracted VMID-to-SC capacitance. The benches do not use it yet.
-     - tests/test_clamp_current_sum.py. Listed in signoff/pending until the
-       rows run on the extracted core.
+     - The ramp and step benches save every device current and
+       scripts/clamp_current.py sums the channel currents of the MN_BOT
+       devices that it finds through the run's netlist, with each device's
+       direction from its drain and source nodes. On the extracted core at
+       tt the 1 ns step puts 188 to 204 uA into the SC wire load (extracted
+       VMID-to-SC capacitance 1.02 pF) while the channel carries at most
+       18 nA. The unit test repeats the gates-held-off check on a netlist
+       with that capacitance.
+     - step_current and ramp_current on the extracted core,
+       tests/test_clamp_current_sum.py.
    * - DR-16
-     - The divider was lopsided by the well capacitance from VMID to VSS.
+     - The divider was lopsided by the well capacitance from VMID to VSS, and
+       on the extracted core that capacitance is counted twice.
      - medium
      - The top-level diodes take the drawn well and deep n-well figures that
        layout/cr_core.tcl prints, and XCU is 4 x 29.5 um against 4 x 25 um
-       for XCL. VMID ends the ramp within 2 to 4 mV of half on the
-       schematic.
-     - startup: bias_startup.
+       for XCL. The diodes must stay at the top level because they carry the
+       leakage and the negative zap's forward current, and the kit's diode
+       models cannot drop their capacitance, so the extracted runs count the
+       well capacitance twice. At tt VMID ends the ramp 36 mV low with it
+       counted twice and 34 mV high with the top-level diodes shrunk to
+       1 um2 (counted once), so XCU sits between the two cases.
+     - startup: bias_startup (39.7 mV worst on the extracted core).
    * - DR-17
      - Bias well diodes on inner nets and MIMs above the generator's size
        would fail LVS.

@@ -18,28 +18,22 @@ run() {
 }
 
 # ---- passives against transistors -----------------------------------------------------
+# One call a corner, because each call extracts the drawn core again.
 for corner in ss_rclow ff_rchigh; do
-    for bench in ontime step ramp; do
-        run "${bench}_${corner}" "$bench" --corner "$corner"
-    done
+    run "$corner" ontime step ramp --corner "$corner"
 done
 
 # ---- supply against temperature -------------------------------------------------------
 for corner in ss_cold_hi18 ff_hot_lo33; do
-    for bench in stress startup standby hbm ontime ramp step testmode testlive; do
-        run "${bench}_${corner}" "$bench" --corner "$corner"
-    done
+    run "$corner" stress startup standby hbm ontime ramp step testmode testlive --corner "$corner"
 done
 
 # ---- mismatch at the worst corner ----------------------------------------------------
-run startup_mismatch  startup  --corner ss --samples 20
-run step_mismatch     step     --corner ss --samples 20
-run testmode_mismatch testmode --corner ss --samples 20
+run mismatch startup step testmode --corner ss --samples 20
 
 # ---- power-up ramps of 10 and 30 us ---------------------------------------------------
-for corner in ss ff; do
-    run "fastramp_${corner}" fastramp --corner "$corner" --at tramp=10e-6,30e-6 --at vdd=3.63
-done
+run fastramp_ss fastramp --corner ss --at tramp=10e-6,30e-6 --at vdd=3.63
+run fastramp_ff fastramp --corner ff --at tramp=10e-6,30e-6 --at vdd=3.63
 
 echo "crossings: $failed runs with a failure or a missed row, logs in $OUT"
 [ "$failed" -eq 0 ]

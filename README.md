@@ -63,46 +63,53 @@ The macro has four ports, listed in the table below.
 
 ## 3. Results
 
-The table below is the worst figure of each row of the specification, and
-of the project's own rows, from `signoff run signoff/cloak_rail.toml` in the
-CI run of this revision. Corners are tt 27 C at 3.3 V, ss -40 C at 2.97 V
-with high R and C, and ff 85 C at 3.63 V with low R and C. Rows with
-temperatures or supplies of their own add those at every corner. Every row
-of this configuration is simulated on the schematic netlists; the drawn core
-is signed off on its own (last row), and moving these rows onto its
-extraction is on the pending list.
+The table below gives the worst figure of each row of the specification and
+of the project's own rows, from `signoff run signoff/cloak_rail.toml` in a CI
+run of this revision (fresh clone, `bash .ci/run`). Corners are tt 27 C at
+3.3 V, ss -40 C at 2.97 V with high R and C, and ff 85 C at 3.63 V with low
+R and C. Rows with temperatures or supplies of their own add those at every
+corner. Every run simulates the extracted core (Magic, capacitance only,
+parallel fingers merged into the schematic's units) with the test switch,
+which is not drawn, as its schematic. signoff labels these runs "schematic"
+because of that undrawn block. The schematic column is the same row with the
+core as its schematic, from `signoff sim` runs made before the core was
+drawn into the configuration.
 
-| Row                   | Limit      | Worst       | Where                              | Netlist   |
-|-----------------------|------------|-------------|------------------------------------|-----------|
-| stress_oxide          | ≤ 1.98 V   | 1.845 V     | ff -40 C, 3.63 V, VDD18 1.98 V     | schematic |
-| stress_ds             | ≤ 1.98 V   | 1.889 V     | ff 85 C, 3.63 V, VDD18 1.98 V      | schematic |
-| bias_startup          | ≤ 165 mV   | 19.4 mV     | ff -40 C, 3.63 V, VDD18 0 V        | schematic |
-| idd_typ               | ≤ 200 nA   | 3.75 nA     | tt 27 C, 3.3 V                     | schematic |
-| leak_hot              | ≤ 2000 nA  | 106 nA      | ff 85 C, 3.63 V                    | schematic |
-| leak_hot_stretch      | ≤ 500 nA   | 106 nA      | ff 85 C, 3.63 V                    | schematic |
-| hbm_peak_tt           | ≤ 5.0 V    | 3.21 V      | tt                                 | schematic |
-| hbm_peak              | ≤ 5.0 V    | 3.56 V      | ss 85 C                            | schematic |
-| hbm_oxide             | ≤ 3.6 V    | 1.80 V      | ss 85 C                            | schematic |
-| hbm4k_peak (stretch)  | ≤ 6.0 V    | 4.65 V      | tt                                 | schematic |
-| on_time               | ≥ 600 ns   | 909 ns      | ff                                 | schematic |
-| ramp_current          | ≤ 100 uA   | 0.018 uA    | ss 85 C, VDD18 1.98 V              | schematic |
-| step_current          | ≤ 100 uA   | 60.7 uA     | ss 85 C, VDD18 1.62 V              | schematic |
-| test_on               | ≥ 20 mA    | 209 mA      | ss (VDD18 1.62 V)                  | schematic |
-| bias_error            | ≤ 165 mV   | 12.3 mV     | ss 85 C, 2.97 V, 20 samples        | schematic |
-| model_peak            | ≤ 10 %     | not built   |                                    | pending   |
-| test_oxide            | ≤ 1.98 V   | 1.576 V     | tt, VDD18 1.98 V                   | schematic |
-| test_ds               | ≤ 1.98 V   | 1.582 V     | tt, VDD18 1.98 V                   | schematic |
-| test_live_i18         | ≤ 1 uA     | 3.3 pA      | 85 C, VDD18 1.98 V                 | schematic |
-| hbmneg_peak           | ≤ 5.0 V    | 1.51 V      | ss 85 C; ss -40 C has no figure    | pending   |
-| hbmneg_oxide          | ≤ 3.6 V    | 0.91 V      | ss 85 C; ss -40 C has no figure    | pending   |
-| core_clamp_voltage    | ≤ 3.6 V    | 3.46 V      | ss, core alone at 1.33 A           | extracted |
+| Row                   | Limit      | Extracted core | Where                          | Schematic |
+|-----------------------|------------|----------------|--------------------------------|-----------|
+| stress_oxide          | ≤ 1.98 V   | 1.853 V        | ss 85 C, 3.63 V, VDD18 1.62 V  | 1.845 V   |
+| stress_ds             | ≤ 1.98 V   | 1.889 V        | ff 85 C, 3.63 V, VDD18 1.98 V  | 1.889 V   |
+| bias_startup          | ≤ 165 mV   | 39.7 mV        | ss 85 C, 2.97 V, VDD18 0 V     | 19.4 mV   |
+| idd_typ               | ≤ 200 nA   | 3.76 nA        | tt 27 C, 3.3 V                 | 3.75 nA   |
+| leak_hot              | ≤ 2000 nA  | 107 nA         | ff 85 C, 3.63 V                | 106 nA    |
+| leak_hot_stretch      | ≤ 500 nA   | 107 nA         | ff 85 C, 3.63 V                | 106 nA    |
+| hbm_peak_tt           | ≤ 5.0 V    | 3.30 V         | tt                             | 3.21 V    |
+| hbm_peak              | ≤ 5.0 V    | 3.51 V         | ss -40 C                       | 3.56 V    |
+| hbm_oxide             | ≤ 3.6 V    | 1.76 V         | ss -40 C                       | 1.80 V    |
+| hbm4k_peak (stretch)  | ≤ 6.0 V    | 4.46 V         | tt                             | 4.65 V    |
+| on_time               | ≥ 600 ns   | 963 ns         | ff                             | 909 ns    |
+| ramp_current          | ≤ 100 uA   | 0.017 uA       | ss 85 C, VDD18 1.98 V          | 0.018 uA  |
+| step_current          | ≤ 100 uA   | 0.020 uA       | ss 85 C, VDD18 1.62 V          | 60.7 uA   |
+| test_on               | ≥ 20 mA    | 225 mA         | ss (VDD18 1.62 V)              | 209 mA    |
+| bias_error            | ≤ 165 mV   | 30.3 mV        | ss 85 C, 2.97 V, 20 samples    | 12.3 mV   |
+| model_peak            | ≤ 10 %     | not built      |                                | pending   |
+| test_oxide            | ≤ 1.98 V   | 1.576 V        | tt, VDD18 1.98 V               | 1.576 V   |
+| test_ds               | ≤ 1.98 V   | 1.581 V        | tt, VDD18 1.98 V               | 1.582 V   |
+| test_live_i18         | ≤ 1 uA     | 3.3 pA         | 85 C, VDD18 1.98 V             | 3.3 pA    |
+| hbmneg_peak           | ≤ 5.0 V    | 1.47 V         | ss 85 C                        | 1.51 V *  |
+| hbmneg_oxide          | ≤ 3.6 V    | 0.91 V         | ss 85 C                        | 0.91 V *  |
+| core_clamp_voltage    | ≤ 3.6 V    | 3.46 V         | ss, core alone at 1.33 A       |           |
 
 The rows below model_peak are the project's own. test_oxide and test_ds hold
 test mode to the stress limit at the top of the VDD18 range,
 test_live_i18 bounds the VDD18 current with TEST raised on a powered rail,
 and the hbmneg rows hold the 2 kV zap of VSS against VDD33. The last row is
-from `signoff run signoff/cr_core.toml`, on the extracted core with 1.33 A
-driven into VDD33. Every open item is in `signoff/pending`, which
+from `signoff run signoff/cr_core.toml`, on the extracted core alone with
+1.33 A driven into VDD33. The schematic step_current figure was read in the
+SC wire load and holds displacement current, while every extracted figure of
+ramp_current and step_current is the channel current of MN_BOT. The
+schematic hbmneg figures (*) have no value at ss -40 C, where ngspice stalls
+on the schematic core. Every open item is in `signoff/pending`, which
 `make check` prints. The crossings of the ranges are recorded in
 doc/crossings.md and the review findings in doc/design_review.rst.
 

@@ -108,5 +108,6 @@ backward Euler, series tap resistance of the well diodes and 1 pF of pad
 capacitance did not help (each either stalled or stopped on "timestep too
 small" at the VDD33 pin before 0.2 ns).
 
-Fix: none yet. The bench is limited to 3 minutes a run and the row is listed
-in signoff/pending.
+Fix: none on the schematic core, where the bench is limited to 3 minutes a
+run. The sign-off simulates the extracted core, whose wiring capacitance
+lets ngspice converge at every corner, ss -40 C included (1.42 V).
