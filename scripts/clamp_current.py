@@ -10,13 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from stress import StressError, read_header
+from stress import StressError, read_vectors
 
 NFET        = "sky130_fd_pr__nfet_01v8"
 CORE        = "cr_core"
 GROUND      = ("0", "gnd")
 MAX_DEPTH   = 64
-NUMBER_TEXT = b"0123456789eE.+-\t\n\r "
 
 
 class ClampError(Exception):
@@ -166,67 +165,12 @@ def vectors(entry, direction="vds"):
 # ASCII raw file
 # ==========================================================================
 
-def vector_name(name):
-    name = name.lower()
-    if name[:2] in ("i(", "v(") and name.endswith(")"):
-        return name[2:-1]
-    return name
-
-
 def read_raw(path, wanted):
-    try:
-        data = Path(path).read_bytes()
-    except OSError as error:
-        raise ClampError(f"{error.filename}: {error.strerror}")
-
-    # Last transient plot
-    plots = []
-    for block in data.split(b"\nTitle:"):
-        header, found, body = block.partition(b"\nValues:")
-        fields, variables = read_header(header.decode("latin-1"))
-        if fields.get("plotname", "").startswith("Transient Analysis"):
-            plots.append((fields, variables, found, body))
-    if not plots:
-        raise ClampError(f"{path}: no transient plot")
-    fields, variables, found, body = plots[-1]
-
-    # Plot shape
-    if not found:
-        raise ClampError(f"{path}: no Values section in the transient plot")
-    if "complex" in fields.get("flags", ""):
-        raise ClampError(f"{path}: complex data in the transient plot")
-    try:
-        count = int(fields["no. variables"])
-        points = int(fields["no. points"])
-    except (KeyError, ValueError):
-        raise ClampError(f"{path}: variable or point count missing")
-    if count != len(variables):
-        raise ClampError(f"{path}: {count} variables declared, {len(variables)} listed")
-
-    # Values
-    if body.translate(None, NUMBER_TEXT):
-        raise ClampError(f"{path}: non-numeric value in the transient plot")
-    tokens = body.split()
-    if len(tokens) != points * (count + 1):
-        needed = points * (count + 1)
-        raise ClampError(f"{path}: {len(tokens)} numbers, {points} points of {count} variables need {needed}")
-
-    def column(index):
-        try:
-            return np.array([float(token) for token in tokens[index::count + 1]])
-        except ValueError as error:
-            raise ClampError(f"{path}: {error}")
-
-    if not np.array_equal(column(0), np.arange(points)):
-        raise ClampError(f"{path}: point index out of sequence")
-
-    names = [vector_name(name) for name, kind in variables]
-    if "time" not in names:
-        raise ClampError(f"{path}: no time variable")
-    missing = [name for name in wanted if name not in names]
+    time, traces = read_vectors(path, lambda name, kind: name in wanted)
+    missing = [name for name in wanted if name not in traces]
     if missing:
         raise ClampError(f"{path}: no vector {missing[0]} ({len(missing)} of {len(wanted)} missing)")
-    return column(names.index("time") + 1), {name: column(names.index(name) + 1) for name in wanted}
+    return time, traces
 
 
 # ==========================================================================

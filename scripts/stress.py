@@ -45,9 +45,11 @@ def read_mos(path):
 # ASCII raw file
 # ==========================================================================
 
-def node_name(name):
+def vector_name(name):
     name = name.lower()
-    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+    if name[:2] in ("i(", "v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
 
 
 def read_header(text):
@@ -65,10 +67,14 @@ def read_header(text):
     return fields, variables
 
 
-def read_raw(path, nodes):
+def read_vectors(path, keep):
     # Last transient plot
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise StressError(f"{error.filename}: {error.strerror}")
     plots = []
-    for block in Path(path).read_bytes().split(b"\nTitle:"):
+    for block in data.split(b"\nTitle:"):
         header, found, body = block.partition(b"\nValues:")
         fields, variables = read_header(header.decode("latin-1"))
         if fields.get("plotname", "").startswith("Transient Analysis"):
@@ -109,16 +115,16 @@ def read_raw(path, nodes):
     if not np.array_equal(column(0), np.arange(points)):
         raise StressError(f"{path}: point index out of sequence")
 
-    kinds = [kind for name, kind in variables]
-    if "time" not in kinds:
+    names = [(vector_name(name), kind) for name, kind in variables]
+    if ("time", "time") not in names:
         raise StressError(f"{path}: no time variable")
-    time = column(kinds.index("time") + 1)
+    time = column(names.index(("time", "time")) + 1)
+    kept = {name: column(index) for index, (name, kind) in enumerate(names, 1) if name != "time" and keep(name, kind)}
+    return time, kept
 
-    volts = {}
-    for index, (name, kind) in enumerate(variables, 1):
-        if kind == "voltage" and node_name(name) in nodes:
-            volts[node_name(name)] = column(index)
-    return time, volts
+
+def read_raw(path, nodes):
+    return read_vectors(path, lambda name, kind: kind == "voltage" and name in nodes)
 
 
 # ==========================================================================
