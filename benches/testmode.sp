@@ -23,6 +23,7 @@ XDUT   vdd33 0     vdd18 test cloak_rail
 .meas tran blku_v avg v(xdut.blku)          from=50u to=60u
 .meas tran blkl_v avg v(xdut.blkl)          from=50u to=60u
 .meas tran vmid_v avg v(xdut.vmid)          from=50u to=60u
+.meas tran itest_ua avg par('-1e6*i(VTEST)') from=50u to=60u
 .control
 run
 listing e > devices.txt

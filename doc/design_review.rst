@@ -176,10 +176,11 @@ the fix that the design carries, and the bench and row that cover it.
      - The ramp and step benches save every device current and
        scripts/clamp_current.py sums the channel currents of the MN_BOT
        devices that it finds through the run's netlist, with each device's
-       direction from its drain and source nodes. On the extracted core at
-       tt the 1 ns step puts 188 to 204 uA into the SC wire load (extracted
-       VMID-to-SC capacitance 1.02 pF) while the channel carries at most
-       18 nA. The unit test repeats the gates-held-off check on a netlist
+       direction from its drain and source nodes. In ``signoff sim
+       signoff/cloak_rail.toml step --corner tt`` on the extracted core the
+       1 ns step puts 188 to 204 uA into the SC wire load (isc_ua, with
+       1.02 pF of extracted VMID-to-SC capacitance) while the channel
+       carries at most 18 nA (iclamp_ua). The unit test repeats the gates-held-off check on a netlist
        with that capacitance.
      - step_current and ramp_current on the extracted core,
        tests/test_clamp_current_sum.py.
@@ -192,9 +193,11 @@ the fix that the design carries, and the bench and row that cover it.
        for XCL. The diodes must stay at the top level because they carry the
        leakage and the negative zap's forward current, and the kit's diode
        models cannot drop their capacitance, so the extracted runs count the
-       well capacitance twice. At tt VMID ends the ramp 36 mV low with it
-       counted twice and 34 mV high with the top-level diodes shrunk to
-       1 um2 (counted once), so XCU sits between the two cases.
+       well capacitance twice. In ``signoff sim`` runs of the startup bench
+       at tt on the extracted core, with its signed error printed (copies
+       of the deck, not kept), VMID ends the ramp 36 mV low with the
+       capacitance counted twice and 34 mV high with the top-level diodes
+       shrunk to 1 um2 (counted once), so XCU sits between the two cases.
      - startup: bias_startup (39.7 mV worst on the extracted core).
    * - DR-17
      - Bias well diodes on inner nets and MIMs above the generator's size

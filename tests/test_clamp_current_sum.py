@@ -10,6 +10,9 @@ from pathlib import Path
 
 import pytest
 
+from case_files import assert_clean_failure, write_inputs
+from case_files import raw_text as case_raw_text
+
 ROOT      = Path(__file__).resolve().parents[1]
 SCRIPT    = ROOT / "scripts" / "clamp_current.py"
 CASES     = ROOT / "tests" / "cases" / "clamp_current_sum"
@@ -32,18 +35,9 @@ def listed(netlist, instance):
 
 
 def raw_text(time, vectors, plot="Transient Analysis"):
-    lines = ["Title: clamp current case", f"Plotname: {plot}", "Flags: real",
-             f"No. Variables: {len(vectors) + 1}", f"No. Points: {len(time)}",
-             "Variables:", "\t0\ttime\ttime"]
-    for index, name in enumerate(vectors, 1):
-        kind, wrap = ("current", "i") if name.endswith("[id]") else ("voltage", "v")
-        lines.append(f"\t{index}\t{wrap}({name})\t{kind}")
-    lines.append("Values:")
-    for step, at in enumerate(time):
-        lines.append(f" {step}\t{at:.15e}")
-        lines += [f"\t{trace[step]:.15e}" for trace in vectors.values()]
-        lines.append("")
-    return "\n".join(lines) + "\n"
+    columns = [(f"i({name})", "current", trace) if name.endswith("[id]") else (f"v({name})", "voltage", trace)
+               for name, trace in vectors.items()]
+    return case_raw_text("clamp current case", time, columns, plot)
 
 
 def measure(tmp_path, netlist, time, vectors, *options, raw=None, instance="XDUT"):
@@ -266,14 +260,10 @@ BROKEN = {
 
 @pytest.mark.parametrize("raw, netlist, options", BROKEN.values(), ids=BROKEN.keys())
 def test_error(tmp_path, raw, netlist, options):
-    for name, text in (("run.raw", raw), ("run.spice", netlist)):
-        if text is not None:
-            (tmp_path / name).write_text(text)
+    write_inputs(tmp_path, {"run.raw": raw, "run.spice": netlist})
     result = run("--raw", tmp_path / "run.raw", "--netlist", tmp_path / "run.spice", "--instance", "XDUT", *options)
 
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
+    assert_clean_failure(result)
 
 
 def test_list_errors(tmp_path):

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import pytest
 
+from case_files import assert_clean_failure, write_inputs
+from case_files import raw_text as case_raw_text
+
 ROOT   = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "stress.py"
 CASES  = ROOT / "tests" / "cases" / "stress"
@@ -19,17 +22,8 @@ CASES  = ROOT / "tests" / "cases" / "stress"
 # ==========================================================================
 
 def raw_text(time, nodes, plot="Transient Analysis", wrap=True):
-    names = [f"v({name})" if wrap else name for name in nodes]
-    lines = ["Title: stress case", f"Plotname: {plot}", "Flags: real",
-             f"No. Variables: {len(nodes) + 1}", f"No. Points: {len(time)}",
-             "Variables:", "\t0\ttime\ttime"]
-    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names, 1)]
-    lines.append("Values:")
-    for step, at in enumerate(time):
-        lines.append(f" {step}\t{at:.15e}")
-        lines += [f"\t{trace[step]:.15e}" for trace in nodes.values()]
-        lines.append("")
-    return "\n".join(lines) + "\n"
+    columns = [(f"v({name})" if wrap else name, "voltage", trace) for name, trace in nodes.items()]
+    return case_raw_text("stress case", time, columns, plot)
 
 
 def listing_text(devices):
@@ -215,11 +209,7 @@ BROKEN = {
 
 @pytest.mark.parametrize("raw, listing, options", BROKEN.values(), ids=BROKEN.keys())
 def test_error(tmp_path, raw, listing, options):
-    for name, text in (("volts.raw", raw), ("listing.txt", listing)):
-        if text is not None:
-            (tmp_path / name).write_text(text)
+    write_inputs(tmp_path, {"volts.raw": raw, "listing.txt": listing})
     result = run("--raw", tmp_path / "volts.raw", "--listing", tmp_path / "listing.txt", *options)
 
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
+    assert_clean_failure(result)

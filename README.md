@@ -11,9 +11,10 @@ sinks current and has no other output.
 
 A production tester turns the clamp on by forcing 0.2 V on VDD33 and
 raising TEST. The current that lifts the clamp gates in test mode is drawn
-from the tester's TEST drive (15 to 20 uA over the corners, on the
-schematic), through a PMOS in each half that conducts only while VMID is
-near the 0.2 V test rail. With TEST low the test
+from the tester's TEST drive (13.6 to 19.8 uA over the corners, itest_ua of
+the testmode bench on the extracted core, from `signoff sim
+signoff/cloak_rail.toml testmode`), through a PMOS in each half that
+conducts only while VMID is near the 0.2 V test rail. With TEST low the test
 path has nothing to lift a gate with, and on a powered rail its nodes are
 held at VSS. VDD18 supplies no device in this revision, and it carries only
 junction leakage.
@@ -45,10 +46,10 @@ the clamp is a plain MOS clamp in ngspice.
 ```
 
 The core (cr_core) holds the bias, both detectors, both drivers and the
-clamp array, and is drawn (layout/cr_core.tcl, 351.0 x 135.5 um). The top
-level (cloak_rail) adds the test switch, the rail bus and core straps as kit
-metal resistors, and the well and deep n-well junction diodes with the
-areas and perimeters that the layout script prints.
+clamp array, and is drawn (layout/cr_core.tcl, 351.0 x 135.5 um as
+`make layout` prints). The top level (cloak_rail) adds the test switch, the
+rail bus and core straps as kit metal resistors, and the well and deep
+n-well junction diodes with the areas and perimeters that the layout script prints.
 
 ## 2. Ports
 
@@ -72,8 +73,9 @@ corner. Every run simulates the extracted core (Magic, capacitance only,
 parallel fingers merged into the schematic's units) with the test switch,
 which is not drawn, as its schematic. signoff labels these runs "schematic"
 because of that undrawn block. The schematic column is the same row with the
-core as its schematic, from `signoff sim` runs made before the core was
-drawn into the configuration.
+core as its schematic, from `signoff run signoff/cloak_rail.toml` on commit
+c6e01d9, before the core was listed with its layout (test_oxide, test_ds and
+the hbmneg rows from the CI run of commit 546819b).
 
 | Row                   | Limit      | Extracted core | Where                          | Schematic |
 |-----------------------|------------|----------------|--------------------------------|-----------|

@@ -1,7 +1,8 @@
 # Cloak-Rail design failures
 
 Each entry is a failure met while designing, with its cause and the fix that
-the design now carries. Figures are from `signoff sim` runs on the schematic.
+the design now carries. Figures are from `signoff sim` runs on the schematic
+unless an entry says otherwise.
 
 ## 1. HBM peak of 5.14 V at ss 85 C
 
@@ -110,4 +111,6 @@ small" at the VDD33 pin before 0.2 ns).
 
 Fix: none on the schematic core, where the bench is limited to 3 minutes a
 run. The sign-off simulates the extracted core, whose wiring capacitance
-lets ngspice converge at every corner, ss -40 C included (1.42 V).
+lets ngspice converge at every corner, ss -40 C included (1.42 V in
+`signoff sim signoff/cloak_rail.toml hbmneg --corner ss` on the extracted
+core).
