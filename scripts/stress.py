@@ -67,8 +67,8 @@ def read_header(text):
     return fields, variables
 
 
-def read_vectors(path, keep):
-    # Last transient plot
+def read_vectors(path, keep, plot="Transient Analysis", axis="time"):
+    # Last plot of the kind asked for
     try:
         data = Path(path).read_bytes()
     except OSError as error:
@@ -77,17 +77,17 @@ def read_vectors(path, keep):
     for block in data.split(b"\nTitle:"):
         header, found, body = block.partition(b"\nValues:")
         fields, variables = read_header(header.decode("latin-1"))
-        if fields.get("plotname", "").startswith("Transient Analysis"):
+        if fields.get("plotname", "").startswith(plot):
             plots.append((fields, variables, found, body))
     if not plots:
-        raise StressError(f"{path}: no transient plot")
+        raise StressError(f"{path}: no {plot} plot")
     fields, variables, found, body = plots[-1]
 
     # Plot shape
     if not found:
-        raise StressError(f"{path}: no Values section in the transient plot")
+        raise StressError(f"{path}: no Values section in the {plot} plot")
     if "complex" in fields.get("flags", ""):
-        raise StressError(f"{path}: complex data in the transient plot")
+        raise StressError(f"{path}: complex data in the {plot} plot")
     try:
         count = int(fields["no. variables"])
         points = int(fields["no. points"])
@@ -100,7 +100,7 @@ def read_vectors(path, keep):
     # Only the columns in use are converted, because float parsing dominates
     # the run time on large files. The byte scan still rejects stray text anywhere.
     if body.translate(None, NUMBER_TEXT):
-        raise StressError(f"{path}: non-numeric value in the transient plot")
+        raise StressError(f"{path}: non-numeric value in the {plot} plot")
     tokens = body.split()
     if len(tokens) != points * (count + 1):
         needed = points * (count + 1)
@@ -116,11 +116,12 @@ def read_vectors(path, keep):
         raise StressError(f"{path}: point index out of sequence")
 
     names = [(vector_name(name), kind) for name, kind in variables]
-    if ("time", "time") not in names:
-        raise StressError(f"{path}: no time variable")
-    time = column(names.index(("time", "time")) + 1)
-    kept = {name: column(index) for index, (name, kind) in enumerate(names, 1) if name != "time" and keep(name, kind)}
-    return time, kept
+    axes = [index for index, (name, kind) in enumerate(names, 1) if name == axis]
+    if not axes:
+        raise StressError(f"{path}: no {axis} variable")
+    sweep = column(axes[0])
+    kept = {name: column(index) for index, (name, kind) in enumerate(names, 1) if name != axis and keep(name, kind)}
+    return sweep, kept
 
 
 def read_raw(path, nodes):

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# bench.py     Model bench: block runs, fit, 2 kV prediction, transistor zap
+# ==========================================================================
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import blocks  # noqa: E402
+from model.cloak_model import (ClampCurve, Leakage, ModelError, bias_error, fit_leakage,  # noqa: E402
+                               noise_threshold, on_time, peak_rail, pulse_source, ramp_boundary)
+from model.fit import (charge_capacitance, coupling_share, fall_time, fit_turn_on,  # noqa: E402
+                       rc_constant)
+
+
+def fit_corner(bench):
+    """Every block run of one corner and the parameters fitted to them."""
+    p = {}
+
+    # ---- clamp I-V ----
+    volts, drives, currents = blocks.clamp_iv(bench)
+    clamp = ClampCurve(volts, drives, currents)
+    p["clamp_v_1a33"] = clamp.voltage(1.33)
+    p["clamp_ron_ohm"] = clamp.on_resistance(1.33)
+
+    # ---- turn-on ----
+    runs = blocks.pulses(bench)
+    time, v = runs["pulse_high"]
+    alpha = coupling_share(time, v["vdd33"], v["xdut.gt"], v["xdut.vmid"], v["xdut.vdd33c"])
+    c_guess = charge_capacitance(time, -v["vpulse"], v["vdd33"])
+    traces = [(pulse_source(amplitude, blocks.PULSE_R, blocks.PULSE_RISE, blocks.PULSE_WIDTH),
+               runs[name][0], runs[name][1]["vdd33"]) for name, amplitude in blocks.PULSES.items()]
+    turn_on, fit_worst = fit_turn_on(clamp, traces, alpha, c_guess)
+    p.update(c_rail_pf=turn_on.c_rail * 1e12, alpha=turn_on.alpha, v_fire_v=turn_on.v_fire,
+             flux_vns=turn_on.flux * 1e9, tau_gate_ns=turn_on.tau_gate * 1e9,
+             hold_per_vns=turn_on.hold * 1e-9, pulse_fit_worst_v=fit_worst)
+
+    # ---- detector ----
+    halves, shares, resistance = blocks.detector_dc(bench)
+    time, v = blocks.edge(bench)
+    upper = (v[bench.rc_upper] - v["xdut.vmid"]) / (v["xdut.vdd33c"] - v["xdut.vmid"])
+    lower = v[bench.rc_lower] / v["xdut.vmid"]
+    # RC from the clamped part of the event only, before either half lets go
+    rc = min(rc_constant(time, upper, blocks.EDGE, high=0.3), rc_constant(time, lower, blocks.EDGE, high=0.3))
+    clamped = float(np.interp(2 * blocks.EDGE, time, v["xdut.vdd33c"] - v["xdut.vmid"]))
+    threshold = float(np.interp(clamped, halves, shares))
+    measured_on = min(fall_time(time, v["xdut.gt"] - v["xdut.vmid"], 20e-9),
+                      fall_time(time, v["xdut.gb"], 20e-9))
+    # At half drive the half supply is midway between clamped and open.
+    release = 0.5 * (clamped + blocks.EDGE_VOLTS / 2)
+    model_on = on_time(rc, threshold, blocks.EDGE, clamped, release)
+    p.update(rc_us=rc * 1e6, r_kohm=resistance * 1e-3, c_pf=rc / resistance * 1e12,
+             clamped_half_v=clamped, threshold_share=threshold, ontime_model_ns=model_on * 1e9,
+             ontime_transistor_ns=measured_on * 1e9,
+             ontime_error_pct=100 * (model_on - measured_on) / measured_on)
+
+    # ---- leakage and centre node ----
+    standby = blocks.standby(bench)
+    # fitted at the ends of the supply range, checked at 3.3 V
+    leakage = fit_leakage([(t, vdd, i) for t, vdd, i, _ in standby[:4]])
+    check = max((100 * (leakage.current(t, vdd) - i) / i for t, vdd, i, _ in standby[4:]), key=abs)
+    p.update(leak_activation_ev=leakage.activation, leak_vslope_27c_v=leakage.v_slope(27),
+             leak_vslope_85c_v=leakage.v_slope(85), leak_85c_na=leakage.current(85, 3.63) * 1e9,
+             leak_check_error_pct=check)
+    worst_model, worst_transistor = 0.0, 0.0
+    for temp, vdd, _, error in standby:
+        if temp != 85 or vdd == 3.3:
+            continue
+        net, r_mid = blocks.centre_load(bench, temp, vdd)
+        predicted = bias_error(net, r_mid)
+        worst_model = max(worst_model, abs(predicted))
+        worst_transistor = max(worst_transistor, abs(error))
+    p.update(bias_model_mv=worst_model * 1e3, bias_transistor_mv=worst_transistor * 1e3)
+
+    # ---- rail noise and power-up ----
+    settled_half = float(np.interp(1.65, halves, shares))
+    p["noise_step_10ns_mv"] = noise_threshold(10e-9, rc, settled_half, 1.65) * 1e3
+    share_at = lambda half: np.interp(half, halves, shares)  # noqa: E731
+    boundary = ramp_boundary(clamp, rc, share_at, 3.63)
+    p["ramp_boundary_us"] = boundary * 1e6 if boundary else 0.0
+
+    model = {"clamp": {"volts": volts.tolist(), "drives": drives.tolist(), "currents": currents.tolist()},
+             "turn_on": turn_on.__dict__, "rc": rc, "resistance": resistance,
+             "threshold": {"halves": halves.tolist(), "shares": shares.tolist()},
+             "leakage": leakage.__dict__}
+    return clamp, turn_on, p, model
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the Cloak-Rail model at the run's corner and "
+                                                 "compare its 2 kV peak with the transistors.")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    args = parser.parse_args()
+    if not (args.folder and args.header and args.netlist):
+        print("model: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
+        return 2
+
+    try:
+        bench = blocks.Bench(args.folder, args.header, args.netlist)
+        clamp, turn_on, figures, model = fit_corner(bench)
+        predicted, at = peak_rail(clamp, turn_on, 2000)
+        time, v = blocks.zap(bench, 2000)
+        measured = float(np.max(v["vdd33"]))
+    except (ModelError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    figures.update(peak_model_v=predicted, peak_transistor_v=measured,
+                   peak_error_pct=100 * abs(predicted - measured) / measured)
+    model["figures"] = figures
+    Path(args.folder, "model.json").write_text(json.dumps(model, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

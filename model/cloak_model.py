@@ -1,0 +1,309 @@
+# ==========================================================================
+# cloak_model.py     Behavioural model of the Cloak-Rail macro
+# ==========================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+BOLTZMANN_EV = 8.617333e-5
+KELVIN = 273.15
+
+
+class ModelError(Exception):
+    pass
+
+
+# ==========================================================================
+# Clamp I-V
+# ==========================================================================
+
+class ClampCurve:
+    """Pin current of both halves in series against the pin voltage V and
+    the gate drive u, the share of each half's supply that its gate sees.
+    Held as log current on the grid of the DC sweep."""
+
+    def __init__(self, volts, drives, currents):
+        volts = np.asarray(volts, dtype=float)
+        drives = np.asarray(drives, dtype=float)
+        currents = np.asarray(currents, dtype=float)
+        if volts.ndim != 1 or volts.size < 3 or np.any(np.diff(volts) <= 0):
+            raise ModelError("clamp curve: pin voltages must rise")
+        if drives.ndim != 1 or drives.size < 1 or np.any(np.diff(drives) <= 0):
+            raise ModelError("clamp curve: gate drives must rise")
+        if currents.shape != (drives.size, volts.size):
+            raise ModelError(f"clamp curve: {currents.shape} currents for {drives.size} drives of {volts.size} points")
+        if not np.all(np.isfinite(currents)):
+            raise ModelError("clamp curve: current is not finite")
+        self.volts = volts
+        self.drives = drives
+        # The floor keeps the logarithm finite where the sweep reads zero.
+        self.log_current = np.log(np.maximum(currents, 1e-15))
+
+    def row(self, drive):
+        # log current over volts at one drive, linear between the swept drives
+        drive = float(np.clip(drive, self.drives[0], self.drives[-1]))
+        k = int(np.clip(np.searchsorted(self.drives, drive) - 1, 0, max(self.drives.size - 2, 0)))
+        if self.drives.size == 1:
+            return self.log_current[0]
+        w = (drive - self.drives[k]) / (self.drives[k + 1] - self.drives[k])
+        return (1 - w) * self.log_current[k] + w * self.log_current[k + 1]
+
+    def current(self, volts, drive=1.0):
+        volts = np.clip(np.asarray(volts, dtype=float), self.volts[0], self.volts[-1])
+        return np.exp(np.interp(volts, self.volts, self.row(drive)))
+
+    def voltage(self, current, drive=1.0):
+        # pin voltage that carries a current, on the monotone part of the row
+        row = np.maximum.accumulate(self.row(drive))
+        log_i = np.log(current)
+        if log_i > row[-1]:
+            raise ModelError(f"clamp curve: {current:g} A is beyond the sweep")
+        return float(np.interp(log_i, row, self.volts))
+
+    def on_resistance(self, current, drive=1.0, span=0.25):
+        # slope dV/dI about a current, from two points span apart
+        low = self.voltage(current * (1 - span), drive)
+        high = self.voltage(current * (1 + span), drive)
+        return (high - low) / (2 * span * current)
+
+
+# ==========================================================================
+# Turn-on and the discharge
+# ==========================================================================
+
+@dataclass
+class TurnOn:
+    c_rail: float     # pin to VSS capacitance, F
+    alpha: float      # gate drive by coupling alone, share of the half
+    v_fire: float     # half supply at which the driver chain starts, V
+    flux: float       # overdrive integral that the chain needs, V s
+    tau_gate: float   # gate charge time once the chain has fired, s
+    hold: float       # pull-down of the unfired gate per volt of overdrive, 1/(V s)
+
+    def as_list(self):
+        return [self.c_rail, self.alpha, self.v_fire, self.flux, self.tau_gate, self.hold]
+
+
+@dataclass
+class Source:
+    """Open-circuit voltage behind a series resistance and, for the human-body
+    model, a series capacitor charged to nothing."""
+    times: np.ndarray
+    volts: np.ndarray
+    r_series: float
+    c_series: float = 0.0
+
+    def open_voltage(self, t):
+        return float(np.interp(t, self.times, self.volts))
+
+
+def hbm_source(v_zap, c_body=100e-12, r_body=1500.0, edge=10e-9):
+    # The charged 100 pF is a step behind an empty capacitor.
+    return Source(np.array([0.0, edge]), np.array([0.0, v_zap]), r_body, c_body)
+
+
+def pulse_source(amplitude, r_series, rise, width, fall=5e-9):
+    times = np.array([0.0, rise, width, width + fall])
+    return Source(times, np.array([0.0, amplitude, amplitude, 0.0]), r_series)
+
+
+def time_grid(t_end, fine=10e-12, fine_until=30e-9, coarse=0.5e-9):
+    fine_until = min(fine_until, t_end)
+    head = np.linspace(0.0, fine_until, int(round(fine_until / fine)) + 1)
+    steps = int(round((t_end - fine_until) / coarse))
+    tail = np.linspace(fine_until, t_end, steps + 1)[1:]
+    return np.concatenate([head, tail])
+
+
+def discharge(clamp, turn_on, source, t_end):
+    """Pin voltage and gate drive of the macro against a source.
+
+    The rail is solved backward in time, because the clamp's incremental
+    resistance and the rail capacitance give picosecond time constants. The
+    gate follows the half supply by coupling (alpha) until the driver chain
+    has integrated its overdrive above v_fire to flux, and then charges
+    towards the half supply with tau_gate."""
+    c_rail, alpha, v_fire, flux, tau_gate, hold = turn_on.as_list()
+    if min(c_rail, flux, tau_gate) <= 0 or hold < 0 or not 0 < alpha <= 1:
+        raise ModelError(f"turn-on parameters out of range: {turn_on}")
+    times = time_grid(t_end)
+    grid = clamp.volts
+    pin = np.zeros_like(times)
+    gate = np.zeros_like(times)
+    v, g, v_body, chain = 0.0, 0.0, 0.0, 0.0
+
+    for n in range(1, times.size):
+        dt = times[n] - times[n - 1]
+        v_open = source.open_voltage(times[n]) - v_body
+        h_old = v / 2
+        drive = g / h_old if h_old > 1e-3 else alpha
+        row = clamp.row(drive)
+
+        # rail: C dV/dt = i_source - i_clamp, backward Euler
+        conductance = c_rail / dt + 1.0 / source.r_series
+        target = c_rail / dt * v + v_open / source.r_series
+        residual = conductance * grid + np.exp(row) - target
+        k = int(np.searchsorted(residual, 0.0))
+        if k >= grid.size:
+            raise ModelError(f"discharge: the pin passes {grid[-1]:g} V, beyond the clamp sweep")
+        v_new = solve_segment(grid, row, max(k - 1, 0), conductance, target)
+
+        current = (v_open - v_new) / source.r_series
+        if source.c_series > 0:
+            v_body += current * dt / source.c_series
+
+        # gate of each half
+        h = v_new / 2
+        overdrive = max(0.0, h - v_fire)
+        chain += dt * overdrive
+        fired = 1.0 / (1.0 + np.exp(-(chain - flux) / (0.1 * flux)))
+        g += alpha * (h - h_old) + dt * (fired * (h - g) / tau_gate - (1.0 - fired) * hold * overdrive * g)
+        g = min(max(g, 0.0), h)
+
+        v = v_new
+        pin[n] = v
+        gate[n] = g
+    return times, pin, gate
+
+
+def solve_segment(grid, row, k, conductance, target):
+    # conductance x + exp(a + b x) = target on one grid segment, by Newton
+    x0, x1 = grid[k], grid[k + 1]
+    slope = (row[k + 1] - row[k]) / (x1 - x0)
+    x = x0
+    for _ in range(30):
+        current = np.exp(row[k] + slope * (x - x0))
+        step = (conductance * x + current - target) / (conductance + slope * current)
+        x = min(max(x - step, x0), x1)
+        if abs(step) < 1e-9:
+            break
+    return x
+
+
+def peak_rail(clamp, turn_on, v_zap, t_end=300e-9):
+    times, pin, _ = discharge(clamp, turn_on, hbm_source(v_zap), t_end)
+    k = int(np.argmax(pin))
+    return pin[k], times[k]
+
+
+# ==========================================================================
+# Detector
+# ==========================================================================
+
+def on_time(rc, threshold, edge=0.0, v_clamped=1.0, v_release=None):
+    """Time from the start of a rail edge until the clamp drive has halved.
+    The RC node charges towards the clamped half supply v_clamped, and the
+    first inverter lets go at its threshold share of the half supply at that
+    moment, which lies between the clamped and the open value (v_release).
+    A linear edge delays the exponential by half its length."""
+    v_release = v_clamped if v_release is None else v_release
+    if rc <= 0 or not 0 < threshold < 1 or not 0 < threshold * v_release < v_clamped:
+        raise ModelError(f"on-time: RC {rc:g} s, threshold share {threshold:g}, "
+                         f"half supplies {v_clamped:g} and {v_release:g} V out of range")
+    return rc * np.log(v_clamped / (v_clamped - threshold * v_release)) + edge / 2
+
+
+def rc_lag(slope, rc, t):
+    # half supply minus RC node on a linear edge of the given slope, V
+    return slope * rc * (1.0 - np.exp(-t / rc))
+
+
+def noise_threshold(rise, rc, threshold, v_half, split=0.5):
+    """Smallest rail excursion, with a linear edge of the given rise time on a
+    settled rail, that takes the RC node of a half past its inverter's
+    threshold. The half sees split times the excursion."""
+    margin = (1.0 - threshold) * v_half
+    return margin * rise / (split * rc * (1.0 - np.exp(-rise / rc)))
+
+
+def ramp_clamp_current(clamp, rc, threshold, v_final, rise, split=0.5, points=2000):
+    """Peak clamp current during a power-up ramp 0 to v_final. A half whose
+    RC node lags past the threshold share of its supply turns its clamp
+    gate fully on, and the pin carries the clamp's current at that voltage.
+    The threshold share is a number or a function of the half supply."""
+    t = np.linspace(0.0, rise, points)
+    pin = v_final * t / rise
+    v_half = split * pin
+    share = threshold(v_half) if callable(threshold) else threshold
+    lag = rc_lag(split * v_final / rise, rc, t)
+    fired = lag > (1.0 - share) * v_half
+    if not np.any(fired):
+        return 0.0, 0.0
+    current = np.where(fired, clamp.current(pin, 1.0), 0.0)
+    k = int(np.argmax(current))
+    return float(current[k]), float(pin[k])
+
+
+def ramp_boundary(clamp, rc, threshold, v_final, limit=100e-6, split=0.5, shortest=1e-6, longest=10e-3):
+    """Longest power-up ramp whose clamp current reaches the limit, by
+    bisection in log time. None if even the shortest ramp stays below it."""
+    def over(rise):
+        return ramp_clamp_current(clamp, rc, threshold, v_final, rise, split)[0] >= limit
+
+    if not over(shortest):
+        return None
+    if over(longest):
+        return longest
+    low, high = np.log(shortest), np.log(longest)
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if over(np.exp(middle)):
+            low = middle
+        else:
+            high = middle
+    return float(np.exp(low))
+
+
+# ==========================================================================
+# Bias and leakage
+# ==========================================================================
+
+def bias_error(net_current, r_mid):
+    """Offset of the centre node from half the rail: the net current that the
+    stacks and the loads push into VMID held at half, through the stacks'
+    incremental resistance."""
+    return net_current * r_mid
+
+
+@dataclass
+class Leakage:
+    """ln I = ln i_ref - activation / k (1/T - 1/T_ref) + (V - v_ref) / v_slope(T),
+    with 1/v_slope linear in 1/T: the bias stacks' subthreshold current grows
+    with the supply at a slope set by kT/q, and the junctions' hardly at all."""
+    i_ref: float        # A at t_ref and v_ref
+    t_ref: float        # C
+    v_ref: float        # V
+    activation: float   # eV
+    slope_ref: float    # 1/V at t_ref
+    slope_temp: float   # change of the supply slope with 1/T, K/V
+
+    def v_slope(self, temp):
+        inverse = self.slope_ref + self.slope_temp * (1.0 / (temp + KELVIN) - 1.0 / (self.t_ref + KELVIN))
+        return 1.0 / inverse
+
+    def current(self, temp, vdd):
+        t, t0 = temp + KELVIN, self.t_ref + KELVIN
+        thermal = np.exp(self.activation / BOLTZMANN_EV * (1.0 / t0 - 1.0 / t))
+        return self.i_ref * thermal * np.exp((vdd - self.v_ref) / self.v_slope(temp))
+
+
+def fit_leakage(points):
+    """Least squares in ln I over (temp, vdd, current) triples: two
+    temperatures at two supplies at least."""
+    points = [(float(t), float(v), float(i)) for t, v, i in points]
+    temps = {t for t, _, _ in points}
+    supplies = {v for _, v, _ in points}
+    if len(points) < 4 or len(temps) < 2 or len(supplies) < 2:
+        raise ModelError(f"leakage fit needs two temperatures at two supplies, got {points}")
+    if any(i <= 0 or not np.isfinite(i) for _, _, i in points):
+        raise ModelError(f"leakage fit needs positive currents, got {points}")
+    t_ref, v_ref = points[0][0], points[0][1]
+    inverse = [1.0 / (t + KELVIN) - 1.0 / (t_ref + KELVIN) for t, _, _ in points]
+    a = np.array([[1.0, -x / BOLTZMANN_EV, v - v_ref, x * (v - v_ref)]
+                  for x, (_, v, _) in zip(inverse, points)])
+    b = np.log([i for _, _, i in points])
+    (log_i, activation, slope_ref, slope_temp), *_ = np.linalg.lstsq(a, b, rcond=None)
+    if activation <= 0 or slope_ref <= 0:
+        raise ModelError(f"leakage fit: activation {activation:g} eV, supply slope {slope_ref:g} /V")
+    return Leakage(float(np.exp(log_i)), t_ref, v_ref, float(activation), float(slope_ref), float(slope_temp))
