@@ -12,7 +12,7 @@ CELLS   := cr_bias cr_detector cr_driver cr_clamp cr_testsw cr_core cloak_rail
 
 CONFIGS := signoff/cloak_rail.toml signoff/cr_core.toml
 
-.PHONY: all netlist layout extract layout-png test signoff check sim pending crossings clean
+.PHONY: all netlist layout extract layout-png test signoff check sim pending crossings map clean
 
 # ---- generated files ------------------------------------------------------------
 all: netlist
@@ -70,6 +70,9 @@ sim:
 # ---- records outside CI -------------------------------------------------------------
 crossings: extract
 	bash scripts/crossings.sh
+
+map: extract
+	bash scripts/map.sh
 
 clean:
 	rm -rf build

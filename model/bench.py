@@ -17,7 +17,7 @@ from model import blocks  # noqa: E402
 from model.cloak_model import (ClampCurve, Leakage, ModelError, bias_error, fit_leakage,  # noqa: E402
                                noise_threshold, on_time, peak_rail, pulse_source, ramp_boundary)
 from model.fit import (charge_capacitance, coupling_share, fall_time, fit_turn_on,  # noqa: E402
-                       rc_constant)
+                       rc_constant, upper_share)
 
 
 def fit_corner(bench):
@@ -35,12 +35,13 @@ def fit_corner(bench):
     time, v = runs["pulse_high"]
     alpha = coupling_share(time, v["vdd33"], v["xdut.gt"], v["xdut.vmid"], v["xdut.vdd33c"])
     c_guess = charge_capacitance(time, -v["vpulse"], v["vdd33"])
+    split = upper_share(time, v["vdd33"], v["xdut.vmid"], v["xdut.vdd33c"])
     traces = [(pulse_source(amplitude, blocks.PULSE_R, blocks.PULSE_RISE, blocks.PULSE_WIDTH),
                runs[name][0], runs[name][1]["vdd33"]) for name, amplitude in blocks.PULSES.items()]
     turn_on, fit_worst = fit_turn_on(clamp, traces, alpha, c_guess)
     p.update(c_rail_pf=turn_on.c_rail * 1e12, alpha=turn_on.alpha, v_fire_v=turn_on.v_fire,
              flux_vns=turn_on.flux * 1e9, tau_gate_ns=turn_on.tau_gate * 1e9,
-             hold_per_vns=turn_on.hold * 1e-9, pulse_fit_worst_v=fit_worst)
+             hold_per_vns=turn_on.hold * 1e-9, pulse_fit_worst_v=fit_worst, split_upper=split)
 
     # ---- detector ----
     halves, shares, resistance = blocks.detector_dc(bench)
@@ -81,15 +82,15 @@ def fit_corner(bench):
 
     # ---- rail noise and power-up ----
     settled_half = float(np.interp(1.65, halves, shares))
-    p["noise_step_10ns_mv"] = noise_threshold(10e-9, rc, settled_half, 1.65) * 1e3
+    p["noise_fire_10ns_v"] = noise_threshold(10e-9, rc, settled_half, 1.65, max(split, 1 - split))
     share_at = lambda half: np.interp(half, halves, shares)  # noqa: E731
-    boundary = ramp_boundary(clamp, rc, share_at, 3.63)
+    boundary = ramp_boundary(clamp, rc, share_at, 3.63, split=split)
     p["ramp_boundary_us"] = boundary * 1e6 if boundary else 0.0
 
     model = {"clamp": {"volts": volts.tolist(), "drives": drives.tolist(), "currents": currents.tolist()},
-             "turn_on": turn_on.__dict__, "rc": rc, "resistance": resistance,
+             "turn_on": turn_on.__dict__, "rc": rc, "resistance": resistance, "split": split,
              "threshold": {"halves": halves.tolist(), "shares": shares.tolist()},
-             "leakage": leakage.__dict__}
+             "leakage": leakage.__dict__, "standby": standby}
     return clamp, turn_on, p, model
 
 
@@ -119,7 +120,10 @@ def main():
     model["figures"] = figures
     Path(args.folder, "model.json").write_text(json.dumps(model, indent=1))
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if np.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"{name}: none")
     return 0
 
 

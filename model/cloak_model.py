@@ -212,22 +212,35 @@ def rc_lag(slope, rc, t):
 def noise_threshold(rise, rc, threshold, v_half, split=0.5):
     """Smallest rail excursion, with a linear edge of the given rise time on a
     settled rail, that takes the RC node of a half past its inverter's
-    threshold. The half sees split times the excursion."""
-    margin = (1.0 - threshold) * v_half
-    return margin * rise / (split * rc * (1.0 - np.exp(-rise / rc)))
+    threshold. The half sees split times the excursion, and its RC node
+    starts at its supply v_half and falls behind by the lag. The inverter
+    compares the node with the raised supply, so at the end of the edge it
+    fires when lag > (1 - threshold)(v_half + split excursion). Infinite
+    where the lag can never catch up."""
+    if rc <= 0 or not 0 < threshold < 1 or v_half <= 0 or not 0 < split < 1:
+        raise ModelError(f"noise threshold: RC {rc:g} s, share {threshold:g}, half {v_half:g} V, split {split:g}")
+    lag_share = rc / rise * (1.0 - np.exp(-rise / rc))
+    surplus = lag_share - (1.0 - threshold)
+    if surplus <= 0:
+        return float("inf")
+    return (1.0 - threshold) * v_half / (split * surplus)
 
 
 def ramp_clamp_current(clamp, rc, threshold, v_final, rise, split=0.5, points=2000):
-    """Peak clamp current during a power-up ramp 0 to v_final. A half whose
-    RC node lags past the threshold share of its supply turns its clamp
-    gate fully on, and the pin carries the clamp's current at that voltage.
-    The threshold share is a number or a function of the half supply."""
+    """Peak clamp current during a power-up ramp 0 to v_final. The upper
+    half takes split of the rail and the lower the rest. A half whose RC
+    node lags past the threshold share of its supply turns its gate fully
+    on, the other half then takes the whole rail and follows, and the pin
+    carries the clamp's current at that voltage. The threshold share is a
+    number or a function of the half supply."""
     t = np.linspace(0.0, rise, points)
     pin = v_final * t / rise
-    v_half = split * pin
-    share = threshold(v_half) if callable(threshold) else threshold
-    lag = rc_lag(split * v_final / rise, rc, t)
-    fired = lag > (1.0 - share) * v_half
+    fired = np.zeros(points, dtype=bool)
+    for share_of_rail in (split, 1.0 - split):
+        v_half = share_of_rail * pin
+        share = threshold(v_half) if callable(threshold) else threshold
+        lag = rc_lag(share_of_rail * v_final / rise, rc, t)
+        fired |= lag > (1.0 - share) * v_half
     if not np.any(fired):
         return 0.0, 0.0
     current = np.where(fired, clamp.current(pin, 1.0), 0.0)

@@ -33,6 +33,18 @@ def coupling_share(time, pin, gate, centre, supply, low=0.2, high=1.2):
     return float(np.median(share))
 
 
+def upper_share(time, pin, centre, supply, low=0.2, high=1.2):
+    """Upper half's share of the core rail on the first edge, while the
+    pin rises through low..high volts and the capacitive divider holds VMID."""
+    time, pin, centre, supply = _checked(time, pin, centre, supply)
+    above = np.nonzero(pin >= high)[0]
+    end = above[0] if above.size else pin.size
+    window = np.arange(end)[pin[:end] >= low]
+    if window.size < 2:
+        raise ModelError(f"split: fewer than two points between {low} and {high} V")
+    return float(np.median((supply[window] - centre[window]) / supply[window]))
+
+
 def charge_capacitance(time, current, pin, v_to=1.0):
     """Charge into the pin over the voltage it reaches, up to v_to, while
     the clamp is still off."""

@@ -115,11 +115,37 @@ on the schematic core. Every open item is in `signoff/pending`, which
 `make check` prints. The crossings of the ranges are recorded in
 doc/crossings.md and the review findings in doc/design_review.rst.
 
-## 4. Tools and set-up
+## 4. Model
+
+The Python model in model/ describes the macro by its equations and fits
+their parameters to block simulations of the run's own netlist at the run's
+corner. The model bench of signoff/cloak_rail.toml makes those runs afresh
+at every corner, predicts the 2 kV peak and holds it to a transistor zap at
+the same corner (row model_peak). Its blocks are listed in the table below.
+
+| Block           | Held as                                                        | Fitted to                                   |
+|-----------------|----------------------------------------------------------------|---------------------------------------------|
+| clamp I-V       | log current over pin voltage and gate share, both halves       | DC sweeps with each gate held at 0.2 to 1 of its half |
+| turn-on         | rail capacitance, coupled gate share, driver-chain start and gate charge time | two 500 Ohm pulses of 250 V and 1 kV, 5 ns rise |
+| HBM network     | 100 pF, 1.5 kOhm and the 10 ns edge, solved against the two above | none                                      |
+| detector        | RC, first inverter's threshold share against its supply        | a stiff 5 V edge and a DC sweep of the RC node |
+| bias error      | net current into VMID held at half, times the stacks' resistance | VMID held at half and 10 mV above, 85 C    |
+| leakage         | activation energy and a supply slope that follows 1/T          | standby at 27 and 85 C, 2.97 and 3.63 V, checked at 3.3 V |
+| rail noise      | the excursion and rise time that take a detector past its threshold | from the detector's figures             |
+
+`make map` runs the model outside CI at tt (-40, 27 and 85 C), ss and ff
+(-40 and 85 C). It maps the false-trigger boundary over power-up ramps from
+1 us to 10 ms and the excursion that fires a detector on a settled rail, and
+sweeps the 2 kV zap from 0.5 to 4 kV. Each map is checked by transistor
+ramps at half and twice the boundary, steps at 0.8 and 1.25 times the
+excursion and zaps at five voltages. The record, misses included, is
+doc/model_map.md, written by model/plots.py with the curves in doc/.
+
+## 5. Tools and set-up
 
 The project needs the machine's sign-off command `signoff` (`signoff help`),
 ngspice, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, GNU
-Make and Python 3 with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is
+Make and Python 3 with numpy, scipy, matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, and it is not a sign-off.
 
@@ -133,10 +159,11 @@ make check
 `make check` runs the unit tests, draws the core (`make layout`), prints the
 pending list and runs `signoff run` on signoff/cloak_rail.toml and
 signoff/cr_core.toml. It fails unless each verdict is PASS or OPEN. One
-bench at one corner runs with `make sim BENCH=hbm CORNER=tt`, and
-`make crossings` runs the records of doc/crossings.md outside CI.
+bench at one corner runs with `make sim BENCH=hbm CORNER=tt`.
+`make crossings` and `make map` run the records of doc/crossings.md and
+doc/model_map.md outside CI.
 
-## 5. Files
+## 6. Files
 
 The sources are laid out as in the table below.
 
@@ -145,7 +172,8 @@ The sources are laid out as in the table below.
 | cells/     | one SPICE subcircuit a block, and cr_core and cloak_rail above them |
 | layout/    | cr_core.tcl, the Magic script that draws the core                  |
 | benches/   | ngspice decks, one for each bench of the configurations            |
-| scripts/   | stress.py, clamp_current.py (measurements), merge_fingers.py, the layout picture and the crossings runs |
+| scripts/   | stress.py, clamp_current.py (measurements), merge_fingers.py, the layout picture, the crossings and map runs |
+| model/     | the model's equations, its block runs and fits, the model bench, the map and its plots |
 | signoff/   | configurations, locked limits and the pending list                 |
 | crossings/ | the configuration of the crossing corners, used outside CI         |
 | tests/     | unit tests, cases in tests/cases/, fixtures in tests/fixtures/, planted faults in tests/faults/ |

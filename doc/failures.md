@@ -114,3 +114,53 @@ run. The sign-off simulates the extracted core, whose wiring capacitance
 lets ngspice converge at every corner, ss -40 C included (1.42 V in
 `signoff sim signoff/cloak_rail.toml hbmneg --corner ss` on the extracted
 core).
+
+## 12. Model peak 5 to 11 % low from the clamp's DC curve alone
+
+The 2 kV peak is not the clamp's voltage at the zap's 1.29 A. At every
+corner the rail overshoots in the first nanosecond, before the drivers have
+headroom, while each gate sits near half its supply by coupling alone
+(3.30 V at 0.74 ns against 3.09 V at 10 ns, tt). A model on the DC curve
+read 6 % low at tt and 11 % low at ss -40 C.
+
+Fix: the model carries the rail capacitance, the coupled gate share, the
+driver chain's start and the gate's charge time, fitted to two 500 Ohm
+pulses at the same corner. Peak errors are now under 2 % at all three
+corners.
+
+## 13. Alpha-power fit of the clamp off by 40 %
+
+A short-channel alpha-power law with a series resistance fitted the DC
+sweeps to only 20 to 40 % in current, which is 6 % in voltage at 1.3 A.
+
+Fix: the clamp is held as the swept curve itself, log current over the pin
+voltage and the gate share, interpolated between the nine swept shares.
+
+## 14. Detector threshold read low with the clamp on
+
+The first threshold sweep held VMID and VDD33 with sources and let the
+upper driver turn the clamp on. The clamp current dropped the half supply
+across the rail bus, and the threshold share read 0.34 instead of 0.41.
+
+Fix: the upper gate is held on VMID during the sweep, and the share is
+taken against the core's own supply.
+
+## 15. RC constant of 12 us at ss -40 C
+
+With the stiff 5 V edge at ss -40 C the clamp fires again about 1 us
+after it lets go, because the rail jumps from 4.3 V to 5 V. The RC fit took
+both rises and read 11.9 us.
+
+Fix: the fit stops where the RC node first passes 30 % of its supply,
+before either half lets go.
+
+## 16. Rail-noise threshold off by a factor of 2.5
+
+The first rail-noise formula held the inverter's margin at its share of
+the settled half supply. The inverter compares the lagging node with the
+raised supply, so the margin grows with the excursion. The model put the
+firing excursion for a 10 ns edge at 1.9 V, and transistor steps of 1.5 V
+and 2.4 V did not fire.
+
+Fix: the condition is lag > (1 - threshold)(half + split x excursion) at
+the end of the edge. A step then needs about 4.7 V at tt.
