@@ -57,7 +57,10 @@ class Bench:
                   ".end"]
         return "\n".join(lines) + "\n"
 
-    def run(self, name, text):
+    def run(self, name, text, partial=False):
+        """Runs a deck and returns its output. With partial, a transient that
+        stops on the time step is kept, and the time it reached is returned
+        beside the output."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(text)
@@ -65,13 +68,16 @@ class Bench:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
                                   stderr=subprocess.STDOUT, timeout=600)
         output = log.read_text(errors="replace")
+        stopped = re.search(r"Timestep too small; time = (\S+)", output)
+        if partial and stopped:
+            return output, float(stopped.group(1).rstrip(","))
         if done.returncode != 0:
             raise ModelError(f"{deck}: ngspice exit status {done.returncode}, see {log}")
         failure = re.search(r"^.*(error|singular matrix|timestep too small|aborted).*$", output,
                             re.IGNORECASE | re.MULTILINE)
         if failure:
             raise ModelError(f"{deck}: {failure.group(0).strip()}")
-        return output
+        return (output, None) if partial else output
 
     def read(self, name, plot="Transient Analysis", axis="time"):
         try:

@@ -32,33 +32,29 @@ ZAPS = [500, 1000, 2000, 3000, 4000]
 
 def ramp_run(bench, rise, tag):
     """0 to 3.63 V ramp with VDD18 settled: peak clamp current in the SC
-    wire load and VMID's share of the rail at that moment. A run that stops
-    on the time step is run once more with steps ten times shorter."""
+    wire load, VMID's share of the rail at that moment, and the time the run
+    reached if ngspice stopped on the time step."""
     body = [f"V33   s33 0 pwl(0 0 {rise:g} {V_FINAL})",
             "V18   vdd18 0 {vdd18}",
             "R33   s33 vdd33 1",
             "RTEST test  0 1k",
             "XDUT  vdd33 0 vdd18 test cloak_rail",
             ".save v(vdd33) v(xdut.vmid) @r.xdut.rbuss[i]"]
-    stop = rise + 20e-6
-    for step in (rise / 400, rise / 4000):
-        control = [f"tran {step:g} {stop:g} 0 {step:g}", f"write ramp_{tag}.raw"]
-        try:
-            bench.run(f"ramp_{tag}", bench.deck(f"{rise * 1e6:g} us power-up ramp", body, control))
-            break
-        except ModelError:
-            if step < rise / 1000:
-                raise
+    step = rise / 400
+    control = [f"tran {step:g} {rise + 20e-6:g} 0 {step:g}", f"write ramp_{tag}.raw"]
+    _, stopped = bench.run(f"ramp_{tag}", bench.deck(f"{rise * 1e6:g} us power-up ramp", body, control), True)
     time, v = bench.read(f"ramp_{tag}.raw")
     current = np.abs(v["@r.xdut.rbuss[i]"])
     k = int(np.argmax(current))
     share = v["xdut.vmid"][k] / v["vdd33"][k] if v["vdd33"][k] > 0.1 else 0.5
-    return float(current[k]), float(1.0 - share), float(v["vdd33"][k])
+    return float(current[k]), float(1.0 - share), float(v["vdd33"][k]), stopped
 
 
 def step_run(bench, excursion, rise, tag, v_rail=3.3):
     """Excursion on a settled rail, from the operating point: peak clamp
-    current in the SC wire load."""
+    current in the SC wire load from 2 ns after the edge, and where the run
+    stopped if it did. During the edge itself the SC load carries MN_BOT's
+    drain-source displacement current, milliamps on a 1 ns edge."""
     start = 2e-6
     body = [f"V33   s33 0 pwl(0 {v_rail} {start:g} {v_rail} {start + rise:g} {v_rail + excursion:g})",
             "V18   vdd18 0 {vdd18}",
@@ -66,12 +62,15 @@ def step_run(bench, excursion, rise, tag, v_rail=3.3):
             "RTEST test  0 1k",
             "XDUT  vdd33 0 vdd18 test cloak_rail",
             ".save v(vdd33) @r.xdut.rbuss[i]"]
-    stop = start + rise + 10e-6
-    control = [f"tran {min(rise / 20, 10e-9):g} {stop:g} 0 {min(rise / 20, 10e-9):g}", f"write step_{tag}.raw"]
-    bench.run(f"step_{tag}", bench.deck(f"{excursion * 1e3:g} mV step in {rise * 1e9:g} ns", body, control))
+    step = min(rise / 20, 10e-9)
+    control = [f"tran {step:g} {start + rise + 10e-6:g} 0 {step:g}", f"write step_{tag}.raw"]
+    _, stopped = bench.run(f"step_{tag}", bench.deck(f"{excursion * 1e3:g} mV step in {rise * 1e9:g} ns", body,
+                                                     control), True)
     time, v = bench.read(f"step_{tag}.raw")
-    after = time >= start
-    return float(np.max(np.abs(v["@r.xdut.rbuss[i]"][after])))
+    after = time >= start + rise + 2e-9
+    if not np.any(after):
+        raise ModelError(f"step {tag}: the run stopped before the step")
+    return float(np.max(np.abs(v["@r.xdut.rbuss[i]"][after]))), stopped
 
 
 # ==========================================================================
@@ -108,8 +107,8 @@ def main():
                 model_current = ramp_clamp_current(clamp, rc, share_at, V_FINAL, rise, split)[0]
                 check = {"rise_s": rise, "model_a": model_current}
                 try:
-                    current, upper, pin = ramp_run(bench, rise, f"{factor:g}")
-                    check.update(transistor_a=current, upper_share=upper, pin_v=pin)
+                    current, upper, pin, stopped = ramp_run(bench, rise, f"{factor:g}")
+                    check.update(transistor_a=current, upper_share=upper, pin_v=pin, stopped_s=stopped)
                 except ModelError as error:
                     # recorded as a miss, the map goes on
                     check.update(transistor_a=None, failure=str(error))
@@ -128,8 +127,8 @@ def main():
                 continue
             for factor in (0.8, 1.25):
                 excursion = edge * factor
-                current = step_run(bench, excursion, rise, f"{rise * 1e9:g}_{factor:g}")
-                record["noise"]["checks"].append({"rise_s": rise, "excursion_v": excursion,
+                current, stopped = step_run(bench, excursion, rise, f"{rise * 1e9:g}_{factor:g}")
+                record["noise"]["checks"].append({"rise_s": rise, "excursion_v": excursion, "stopped_s": stopped,
                                                   "model_boundary_v": edge, "transistor_a": current})
 
         # ---- kilovolt sweep ----

@@ -125,22 +125,23 @@ def false_trigger(records, source):
 
 def leakage(records, source):
     figure, axis = plt.subplots(figsize=SIZE)
-    temps = np.linspace(-40, 85, 60)
+    fitted = np.linspace(27, 85, 40)
+    outside = np.linspace(-40, 27, 40)
     for record in records:
-        if record["corner"] != record.get("own_corner", record["corner"]):
-            continue
         law = Leakage(**record["model"]["leakage"])
-        line, = axis.semilogy(temps, law.current(temps, 3.63) * 1e9, label=f"{label(record)} fit, 3.63 V")
-        axis.semilogy(temps, law.current(temps, 2.97) * 1e9, "--", color=line.get_color())
+        line, = axis.semilogy(fitted, law.current(fitted, 3.63) * 1e9, label=f"{label(record)}, 3.63 V")
+        axis.semilogy(fitted, law.current(fitted, 2.97) * 1e9, "--", color=line.get_color(), label=f"{label(record)}, 2.97 V")
+        for vdd in (3.63, 2.97):
+            axis.semilogy(outside, law.current(outside, vdd) * 1e9, ":", color=line.get_color(), lw=0.8)
         points = record["model"].get("standby", [])
         axis.semilogy([p[0] for p in points], [p[2] * 1e9 for p in points], "o", color=line.get_color(), ms=4)
     axis.axhline(2000, color="k", ls="--", lw=0.8)
     axis.axhline(200, color="k", ls=":", lw=0.8)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("standby current (nA)")
-    axis.set_title("Leakage: model at 3.63 V (solid) and 2.97 V (dashed), transistor runs (dots)")
+    axis.set_title("Leakage: model fitted at 27 and 85 C (dotted beyond), transistor runs (dots)", fontsize=10)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, ncol=3)
     save(figure, "model_leakage.png", source)
 
 
@@ -173,32 +174,39 @@ def record_table(records, failed, command):
     lines += [
              "## 1. Power-up false-trigger boundary", "",
              "The boundary is the longest 0 to 3.63 V ramp whose clamp current reaches 100 uA. "
-             "Transistor ramps at half and twice the model's boundary check it.", "",
-             "| Corner | Model boundary (us) | Upper share | Ramp (us) | Transistor (uA) | Model (uA) |",
-             "|---|---|---|---|---|---|"]
+             "Transistor ramps at half and twice the model's boundary check it. The upper share is the "
+             "upper half's share of the rail on a fast edge, which the model takes for both halves' split.", "",
+             "| Corner | Model boundary (us) | Upper share | Ramp (us) | Transistor (uA) | Model (uA) | Holds |",
+             "|---|---|---|---|---|---|---|"]
     for r in records:
         ramp = r["ramp"]
         boundary = ramp["model_boundary_s"]
         text = f"{boundary * 1e6:.3g}" if boundary else "none"
         if not ramp["checks"]:
-            lines.append(f"| {label(r)} | {text} | {ramp['model_split']:.3f} | | | |")
+            lines.append(f"| {label(r)} | {text} | {ramp['model_split']:.3f} | | | | |")
         for check in ramp["checks"]:
             measured = ("run failed: " + check["failure"].split(": ")[-1] if check["transistor_a"] is None
                         else f"{check['transistor_a'] * 1e6:.4g}")
+            if check.get("stopped_s"):
+                measured += f" (run stopped at {check['stopped_s'] * 1e6:.3g} us)"
+            holds = "" if check["transistor_a"] is None else (
+                "yes" if (check["transistor_a"] >= 100e-6) == (check["model_a"] >= 100e-6) else "no")
             lines.append(f"| {label(r)} | {text} | {ramp['model_split']:.3f} | {check['rise_s'] * 1e6:.3g} | "
-                         f"{measured} | {check['model_a'] * 1e6:.4g} |")
+                         f"{measured} | {check['model_a'] * 1e6:.4g} | {holds} |")
     lines += ["", "## 2. Excursion on a settled rail", "",
               "The model's excursion that fires a detector is checked with transistor steps at 0.8 and 1.25 "
-              "times it. A check holds when the clamp current stays under 100 uA below the boundary and "
-              "exceeds it above.", "",
+              "times it. The clamp current is read from 2 ns after the edge, because during the edge the SC "
+              "load carries MN_BOT's drain-source displacement current. A check holds when the clamp current "
+              "stays under 100 uA below the boundary and exceeds it above.", "",
               "| Corner | Rise (ns) | Model boundary (V) | Step (V) | Transistor (uA) | Holds |",
               "|---|---|---|---|---|---|"]
     for r in records:
         for check in r["noise"]["checks"]:
             fired = check["transistor_a"] >= 100e-6
             holds = fired == (check["excursion_v"] > check["model_boundary_v"])
+            stop = f" (run stopped at {check['stopped_s'] * 1e6:.3g} us)" if check.get("stopped_s") else ""
             lines.append(f"| {label(r)} | {check['rise_s'] * 1e9:.3g} | {check['model_boundary_v']:.3f} | "
-                         f"{check['excursion_v']:.3f} | {check['transistor_a'] * 1e6:.4g} | "
+                         f"{check['excursion_v']:.3f} | {check['transistor_a'] * 1e6:.4g}{stop} | "
                          f"{'yes' if holds else 'no'} |")
     lines += ["", "## 3. Peak rail from 0.5 to 4 kV", "",
               "The model's peak against transistor zaps at the same corner and temperature.", "",
