@@ -12,7 +12,7 @@ CELLS   := cr_bias cr_detector cr_driver cr_clamp cr_testsw cr_core cloak_rail
 
 CONFIGS := signoff/cloak_rail.toml signoff/cr_core.toml
 
-.PHONY: all netlist layout extract layout-png test signoff check sim pending crossings clean
+.PHONY: all netlist layout extract layout-png zap-png test signoff check sim pending crossings clean
 
 # ---- generated files ------------------------------------------------------------
 all: netlist
@@ -43,6 +43,12 @@ build/extracted/cr_core_units.spice: build/layout/cr_core.gds $(addprefix cells/
 
 layout-png: build/layout/cr_core.gds
 	$${PYTHON_EXE:-$(PYTHON)} scripts/layout_png.py build/layout/cr_core.gds doc/cr_core_layout.png
+
+# The 2 kV zap at tt on the extracted core, for the datasheet
+zap-png: extract
+	signoff sim signoff/cloak_rail.toml hbm --corner tt -j 1 --out build/zap_png
+	$(PYTHON) scripts/plot_zap.py build/zap_png/spec/hbm/tt/zap.raw doc/zap_2kv.png \
+	    --title "2 kV HBM zap, tt 27 C, extracted core (signoff sim signoff/cloak_rail.toml hbm --corner tt)"
 
 # ---- tests and sign-off ------------------------------------------------------------
 test:
