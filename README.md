@@ -114,12 +114,13 @@ schematic hbmneg figures (*) have no value at ss -40 C, where ngspice stalls
 on the schematic core. Every open item is in `signoff/pending`, which
 `make check` prints. The crossings of the ranges are recorded in
 doc/crossings.md and the review findings in doc/design_review.rst.
+The datasheet, with the tester's test-mode procedure, is doc/datasheet.md.
 
 ## 4. Tools and set-up
 
 The project needs the machine's sign-off command `signoff` (`signoff help`),
 ngspice, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, GNU
-Make and Python 3 with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff run` is
+Make and Python 3 with numpy, scipy, pytest and matplotlib (for `make zap-png`). Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, and it is not a sign-off.
 

@@ -1,0 +1,381 @@
+# Cloak-Rail datasheet
+
+## 1. Description
+
+Cloak-Rail is a power-rail ESD clamp for the 3.3 V laser-driver supply
+(VDD33) of an optical-link transceiver in SKY130. It is built only of 1.8 V
+devices. The clamp is a stacked pair of nfet_01v8 devices, 4.8 mm wide each,
+between VDD33 and VSS. The rail is split into two halves around a centre
+node (VMID), which a mid-rail bias of diode-connected pfet_01v8 stacks and a
+MIM divider hold at half the rail. Each half has its own RC transient
+detector (res_high_po and cap_mim_m3_1, about 1.7 us) and a stacked
+inverter driver. Every device lies inside one half, so no gate oxide and no
+drain-source sees more than half the rail plus the centre-node error.
+
+A fast edge on VDD33 fires both detectors. The upper driver then holds GT at
+VDD33 and the lower driver holds GB at VMID, and the clamp conducts for
+about 1.2 us after the edge. A coupling MIM in each driver lifts the gate
+with the rail, so the clamp conducts from the first nanosecond of a zap,
+before the inverters have headroom. The upper clamp device (MN_TOP) sits in
+a deep n-well whose p-well and DNW are tied to VMID.
+
+A level-shifting test switch, driven from TEST, lets a production tester
+turn the clamp on with 0.2 V forced on VDD33. The current that lifts the
+gates comes from the tester's TEST drive through a PMOS gated by VMID in
+each half, so it flows only while VMID is near the test rail. The macro has
+no output except the current that it sinks, and no trim, so every figure is
+untrimmed.
+
+```
+                 bus and strap
+ VDD33 pin ────────/\/\/─────┬──────────────┬────────────────────────────────┐
+                             │              │                                │
+                          cr_bias      cr_detector ──► cr_driver ── GT ──► MN_TOP   deep n-well,
+                          PMOS         VH = VDD33          ▲                 │      p-well on VMID
+                          diodes,      VL = VMID           │ BLKU            │
+                          MIM divider                      │                 │
+ VMID ───────────────────────┼──────────────┼──────────────┼─────────────────┤
+                             │              │              │                 │
+                             │         cr_detector ──► cr_driver ── GB ──► MN_BOT
+                             │         VH = VMID           ▲                 │
+                             │         VL = VSS            │ BLKL            │ SC
+ VSS taps ───────────────────┴──────────────┴──────────────┼──────┐          │
+                                                           │      │ tap      │ strap
+                                                           │      │ load     │ and bus
+ VSS pin ──────────────────────────────────────────────────┼──────┴──────────┘
+                                                           │
+ VDD18, TEST ──► cr_testsw ────────────────────────────────┘
+                 lifts GT, GB, BLKU and BLKL only while VMID is low
+```
+
+The core (cr_core) holds the bias, both detectors, both drivers and the
+clamp array, and is drawn (351.0 x 135.5 um, doc/cr_core_layout.png). The
+test switch (cr_testsw) is not drawn in this revision and is simulated as
+its schematic. The rail bus and the core straps are kit metal resistors at
+the top level (cloak_rail), with the well and deep n-well junction diodes
+that extraction drops.
+
+## 2. Ports and pin functions
+
+The macro has the four ports listed below.
+
+| Port  | Type   | Level          | Function                                                                 |
+|-------|--------|----------------|--------------------------------------------------------------------------|
+| VDD33 | supply | 2.97 to 3.63 V | protected rail, clamp drain and top of the bias stacks                   |
+| VSS   | ground | 0 V            | clamp return (SC) and substrate taps, joined only at the pin             |
+| VDD18 | supply | 1.62 to 1.98 V | supplies no device in this revision, carries only its well's junction leakage |
+| TEST  | input  | 0 or VDD18     | 1.8 V logic, raised by the tester to turn the clamp on                   |
+
+TEST enters through a 20 kOhm res_high_po over a 400 kOhm pull-down to VSS,
+so an open pin reads low. In test mode the pin sinks 12.9 to 21.1 uA from
+the tester (itest_ua, section 6). With TEST high on a powered rail the VDD18
+pin draws 3.3 pA (test_live_i18, section 5).
+
+## 3. Absolute maximum ratings and operating conditions
+
+The operating conditions are given in the table below.
+
+| Parameter                        | Min     | Typ    | Max     | Unit |
+|----------------------------------|---------|--------|---------|------|
+| VDD33                            | 2.97    | 3.3    | 3.63    | V    |
+| VDD18                            | 1.62    | 1.8    | 1.98    | V    |
+| TEST high level                  | 1.62    | VDD18  | VDD18   | V    |
+| TEST low level                   | 0       | 0      | 0       | V    |
+| Temperature                      | -40     | 27     | 85      | C    |
+| VDD33 power-up ramp, 0 to 3.63 V | 100     |        |         | us   |
+| VDD33 forced in test mode        |         | 0.2    | 0.2     | V    |
+
+The macro's absolute limit is the specification's invariant: no gate oxide
+and no drain-source of any MOS sees more than 1.98 V, over the whole supply
+range, -40 to 85 C, every corner, a 100 us power-up and either order of
+VDD33 and VDD18. The centre node may sit up to 165 mV from half the rail,
+so 3.63 V is also the highest VDD33 at which the invariant holds. VDD33
+therefore has no DC rating above its operating maximum. The transients that
+are covered above it are the 300 mV step from 3.3 V with a 1 ns edge
+(step_current) and the zaps of section 5. TEST must never be driven above
+VDD18 or above 1.98 V. Reverse-biased n-well and deep n-well junctions to
+the substrate are rated well above 3.63 V and are exempt from the invariant.
+
+The absolute maximum ratings are listed below.
+
+| Parameter                                          | Rating                           |
+|----------------------------------------------------|----------------------------------|
+| Gate oxide or drain-source of any MOS              | 1.98 V                           |
+| VDD33, DC                                          | 3.63 V                           |
+| VDD18, DC                                          | 1.98 V                           |
+| TEST                                               | VDD18, and at most 1.98 V        |
+| HBM zap, VDD33 against VSS, either polarity        | 2 kV (100 pF, 1.5 kOhm, 10 ns edge) |
+
+The kit's 1.8 V NMOS and PMOS models are stated valid for drain-source and
+gate-source voltages up to 1.95 V (SkyWater SKY130 PDK documentation,
+"Device Details", sections "1.8V NMOS FET" and "1.8V PMOS FET"). The worst
+normal-operation figure (1.889 V) lies inside that range, and the 1.98 V
+invariant lies 30 mV above it. The ESD rows drive the clamp with amperes
+and put up to 4.46 V (4 kV zap) and 5 V (on-time edge) across the stack,
+beyond the conditions that the models were fitted to, so every ESD figure
+extrapolates them. The kit's models have no snapback and no parasitic
+bipolar.
+
+## 4. Power sequencing
+
+VDD33 and VDD18 can come up in either order, each as a ramp of 100 us, and
+either supply may stay up alone for any time before the other moves. Both
+can also go down in either order. The stress bench covers every one of
+these cases, starting each order from the settled state of the supply that
+is up first, and adds a TEST pulse on the powered rail. The worst figures
+are 1.853 V of gate oxide and 1.889 V of drain-source (stress_oxide and
+stress_ds, section 5). After the ramp the centre node is back within
+39.7 mV of half the rail with VDD18 at 0, 1.62 or 1.98 V (bias_startup).
+
+Every row assumes a VDD33 ramp from 0 to 3.63 V in 100 us or slower. A
+faster ramp leaves VMID behind the rail. In `make crossings` on the
+extracted core (doc/crossings.md, section 4, VDD18 at 0 V), a 30 us ramp
+kept each half at 1.852 V or less at ss -40 C and ff 85 C, but a 10 us ramp
+at ss -40 C put 2.19 V across the upper half, above the invariant, although
+the clamp did not fire. The fastest ramp that does not false-trigger the
+clamp is read from the model's false-trigger map (doc/model_false_trigger.png,
+section 9).
+
+TEST raised on a powered rail (VDD33 at 2.97 or 3.63 V) turns nothing on.
+The VMID-gated PMOS devices stay off, an NMOS on VMID holds the pull-up
+nodes at VSS, and VDD18 draws picoamps (testlive bench). With TEST high the
+test path can lift the clamp gates whenever VMID is low, however, and every
+VDD33 ramp passes through that range. No bench ramps VDD33 with TEST high.
+The tester must therefore:
+
+- Never ramp VDD33 while TEST is high.
+- Force VDD33 to 0.2 V and no higher while TEST is high, because test mode
+  is verified only there.
+- Wait at least 20 us after TEST falls before VDD33 ramps (section 6).
+- Never drive TEST above VDD18 or above 1.98 V.
+
+## 5. Electrical characteristics
+
+Every figure below comes from one of two runs. The worst figures are from
+the CI run of commit 350a1ee (`bash .ci/run` on a fresh clone, which runs
+`signoff run signoff/cloak_rail.toml` and `signoff run
+signoff/cr_core.toml`), marked CI. The typical figures are from the run
+marked TT, made on commit 230e4ed, whose cells, layout and benches are
+those of 350a1ee:
+
+```
+signoff sim signoff/cloak_rail.toml stress startup standby hbm hbmneg hbm4k ontime ramp step \
+    testmode testlive bias --corner tt -j 1 --out build/sheet_tt
+signoff sim signoff/cr_core.toml corevolt --corner tt -j 1 --out build/sheet_core_tt
+```
+
+The corners are tt (27 C, VDD33 3.3 V, VDD18 1.8 V), ss (-40 C, 2.97 V,
+1.62 V, high R and C) and ff (85 C, 3.63 V, 1.98 V, low R and C). A row
+with supplies or temperatures of its own runs at each of them at every
+corner, and the typical figure is the worse of those at tt. Every
+transistor figure is simulated on the extracted core (Magic, capacitance
+only, parallel fingers merged into the schematic's units) with the test
+switch as its schematic and the top-level wire loads and junction diodes.
+This source is written "extracted" below. signoff labels these runs
+"schematic" because of the undrawn test switch. Stretch rows gate nothing.
+
+The specification's rows and the project's own rows are given in the table
+below.
+
+| Row                | Condition                                                          | Limit      | Worst     | Corner of the worst            | Typical (tt) | Source    | Run |
+|--------------------|--------------------------------------------------------------------|------------|-----------|--------------------------------|--------------|-----------|-----|
+| stress_oxide       | gate oxide, both power orders up and down, 3.63 V, VDD18 1.62 and 1.98 V, -40 and 85 C | ≤ 1.98 V   | 1.853 V   | ss 85 C, VDD18 1.62 V          | 1.852 V      | extracted | CI  |
+| stress_ds          | drain-source, as stress_oxide                                      | ≤ 1.98 V   | 1.889 V   | ff 85 C, VDD18 1.98 V          | 1.889 V      | extracted | CI  |
+| bias_startup       | VMID error after the 100 us ramp, 2.97 and 3.63 V, VDD18 0, 1.62, 1.98 V | ≤ 165 mV   | 39.7 mV   | ss 85 C, 2.97 V, VDD18 0 V     | 39.5 mV      | extracted | CI  |
+| idd_typ            | VDD33 plus VDD18, 3.3 V, 27 C, TEST low                            | ≤ 200 nA   | 3.76 nA   | tt                             | 3.76 nA      | extracted | CI  |
+| leak_hot           | VDD33 plus VDD18, 3.63 V, 85 C, TEST low                           | ≤ 2000 nA  | 107 nA    | ff                             | 97 nA        | extracted | CI  |
+| leak_hot_stretch   | as leak_hot, stretch                                               | ≤ 500 nA   | 107 nA    | ff                             | 97 nA        | extracted | CI  |
+| hbm_peak_tt        | 2 kV HBM, peak VDD33 pin voltage                                   | ≤ 5.0 V    | 3.30 V    | tt                             | 3.30 V       | extracted | CI  |
+| hbm_peak           | 2 kV HBM, -40 and 85 C                                             | ≤ 5.0 V    | 3.51 V    | ss -40 C                       | 3.40 V       | extracted | CI  |
+| hbm_oxide          | largest gate oxide in the 2 kV zap                                 | ≤ 3.6 V    | 1.76 V    | ss -40 C                       | 1.71 V       | extracted | CI  |
+| hbm4k_peak         | 4 kV HBM, stretch                                                  | ≤ 6.0 V    | 4.46 V    | tt                             | 4.46 V       | extracted | CI  |
+| on_time            | gate drive above half its peak after a 5 V, 10 ns edge             | ≥ 600 ns   | 963 ns    | ff                             | 1178 ns      | extracted | CI  |
+| ramp_current       | clamp channel current, 0 to 3.63 V in 100 us, and 20 us after test exit | ≤ 100 uA   | 0.017 uA  | ss 85 C, VDD18 1.98 V          | 0.016 uA     | extracted | CI  |
+| step_current       | clamp channel current, 3.3 to 3.6 V in 1 ns                        | ≤ 100 uA   | 0.020 uA  | ss 85 C, VDD18 1.62 V          | 0.018 uA     | extracted | CI  |
+| test_on            | clamp current, TEST high, 0.2 V forced on VDD33                    | ≥ 20 mA    | 225 mA    | ss (-40 C, VDD18 1.62 V)       | 250 mA       | extracted | CI  |
+| bias_error         | VMID error at 85 C, 2.97 and 3.63 V, 20 mismatch samples           | ≤ 165 mV   | 30.3 mV   | ss 85 C, 2.97 V                | 27.7 mV      | extracted | CI  |
+| model_peak         | model against transistors, 2 kV peak rail voltage                  | ≤ 10 %     | see section 9 |                            |              | model and extracted |     |
+| test_oxide         | gate oxide in test mode, VDD18 1.98 V                              | ≤ 1.98 V   | 1.576 V   | tt                             | 1.576 V      | extracted | CI  |
+| test_ds            | drain-source in test mode, VDD18 1.98 V                            | ≤ 1.98 V   | 1.581 V   | tt                             | 1.581 V      | extracted | CI  |
+| test_live_i18      | VDD18 current, TEST high, VDD33 2.97 and 3.63 V, -40 and 85 C      | ≤ 1 uA     | 3.3 pA    | 85 C, VDD18 1.98 V             | 3.3 pA       | extracted | CI  |
+| hbmneg_peak        | 2 kV HBM of VSS against VDD33, peak magnitude                      | ≤ 5.0 V    | 1.47 V    | ss 85 C                        | 1.38 V       | extracted | CI  |
+| hbmneg_oxide       | largest gate oxide in the negative zap                             | ≤ 3.6 V    | 0.91 V    | ss 85 C                        | 0.84 V       | extracted | CI  |
+| core_clamp_voltage | core alone, 1.33 A into VDD33                                      | ≤ 3.6 V    | 3.46 V    | ss                             | 3.24 V       | extracted | CI  |
+
+The rows from test_oxide down are the project's own. core_clamp_voltage is
+from signoff/cr_core.toml, and the others from signoff/cloak_rail.toml. The
+clamp current of ramp_current and step_current is the channel current of
+the MN_BOT devices, summed through the run's netlist, so displacement
+current in the SC wiring does not count.
+
+## 6. Test-mode procedure
+
+In test mode the tester holds VDD33 at 0.2 V, so VMID sits near 80 mV
+(vmid_v of the testmode bench) and the VMID-gated PMOS devices of the test switch conduct. TEST then lifts GT,
+GB, BLKU and BLKL to about 0.4 V below the TEST level, and the clamp, in
+its linear region, draws hundreds of milliamps from the forced rail. One
+reading checks both halves of the clamp, both drivers' test-mode park and
+the whole test path, because the two clamp devices are in series.
+
+The tester follows these steps:
+
+1. With TEST low, bring VDD18 up to 1.62 to 1.98 V.
+2. Force 0.2 V on VDD33 against VSS. The testmode bench forces it through
+   0.1 Ohm.
+3. Raise TEST to the VDD18 level. The testmode bench drives it through
+   50 Ohm with a 10 ns edge.
+4. Wait at least 20 us, then read the VDD33 current and the TEST current.
+   The clamp current is within 1 % of its final value 6.4 us after TEST
+   rises (settle_us of the testrelease runs below, worst at ss -40 C with
+   VDD18 at 1.62 V), and the testmode bench averages both currents from 40
+   to 50 us after TEST rises.
+5. Compare the VDD33 current with the pass window below.
+6. Lower TEST and keep VDD33 at 0.2 V for at least 20 us before it ramps.
+
+The pass window comes from the testmode bench on the extracted core at
+every corner, at -40 and 85 C and at both ends of VDD18, in these runs:
+
+```
+signoff sim signoff/cloak_rail.toml testmode --corner C --at temp=-40,85 --at vdd18=1.62,1.98 \
+    -j 1 --out build/sheet_tm_C          (C = tt, ss, ff)
+```
+
+The readings of those runs are given in the table below. The lowest
+current is at 85 C with VDD18 at 1.62 V and the highest at -40 C with VDD18
+at 1.98 V, at every corner.
+
+| Corner | Clamp current (i_ma) | TEST current (itest_ua) |
+|--------|----------------------|-------------------------|
+| tt     | 193.8 to 337.6 mA    | 14.2 to 18.6 uA         |
+| ss     | 172.2 to 295.1 mA    | 12.9 to 16.9 uA         |
+| ff     | 210.7 to 410.8 mA    | 16.1 to 21.1 uA         |
+| all    | 172.2 to 410.8 mA    | 12.9 to 21.1 uA         |
+
+The pass window is 20 to 411 mA. Its floor is the specification's limit
+and its ceiling the highest simulated reading. Every simulated reading lies
+between 172 and 411 mA, and at ss, -40 C and 1.62 V the CI run gave 225 mA.
+Readings outside that range are interpreted as listed below.
+
+| Reading                                   | Meaning                                                                 |
+|-------------------------------------------|-------------------------------------------------------------------------|
+| below 20 mA, TEST current in range        | a clamp gate is not lifted or a clamp half is open (a driver's park, the gate switch of one half, a clamp strap) |
+| below 20 mA, TEST current about 4 uA      | the test path is off: VMID is not low (VDD33 not forced) or the switch does not conduct |
+| below 20 mA, TEST current near zero       | TEST does not reach the macro                                           |
+| TEST current well above 21 uA             | a leak from the lifted nets to VSS, for example a damaged clamp gate oxide |
+| above 411 mA                              | a path on VDD33 in parallel with the clamp, or a resistive short of the rail |
+| 20 to 172 mA                              | a pass, below every simulated corner (a weak part)                      |
+
+With the test path off, the TEST pin draws only its input divider, 4.2 to
+4.5 uA at 1.98 V (itest_ua of the testlive bench in the TT run of section 5,
+TEST raised on a powered rail). With TEST low the rail draws only leakage
+at 0.2 V, at most 0.014 uA between 18 and 20 us after TEST falls (ioff_ua
+of the runs below). A TEST-low reading far above that points to a leaky
+rail rather than to the test path.
+
+After TEST falls, the 600 kOhm bleeders return GT to VMID and GB to VSS.
+The wait before VDD33 may ramp comes from benches/testrelease.sp, a deck
+outside CI in which VDD18 is up, VDD33 is forced to 0.2 V, TEST is raised
+and lowered with 10 ns edges, and VDD33 ramps from 0.2 to 3.63 V in 100 us
+after a wait. It prints the time from TEST falling until each gate drive
+(GT - VMID, and GB) last falls below 0.3 V (release_us), and the peak
+channel current of MN_BOT during the ramp (iramp_ua). It was run from a
+scratch configuration that adds it as a bench to signoff/cloak_rail.toml:
+
+```
+signoff sim build/sheet_release.toml testrelease --corner C --at wait=0,1e-6,2e-6,5e-6,10e-6,20e-6 \
+    --at vdd=3.63 --at temp=-40,85 --at vdd18=1.62,1.98 -j 1 --out build/sheet_rel_C      (C = ss, tt, ff)
+```
+
+The longest release and the peak ramp current for each wait, the worst
+over both temperatures and both ends of VDD18, are given in the table below.
+
+| Figure                           | ss        | tt        | ff        |
+|----------------------------------|-----------|-----------|-----------|
+| release_us, longest              | 6.2 us    | 5.3 us    | 4.4 us    |
+| iramp_ua after a 1 us wait       | 9275 uA   | 5481 uA   | 2905 uA   |
+| iramp_ua after a 2 us wait       | 354 uA    | 187 uA    | 74 uA     |
+| iramp_ua after a 5 us wait       | 0.27 uA   | 0.13 uA   | 0.041 uA  |
+| iramp_ua after a 10 us wait      | 0.017 uA  | 0.016 uA  | 0.011 uA  |
+| iramp_ua after a 20 us wait      | 0.017 uA  | 0.016 uA  | 0.011 uA  |
+
+The longest release is 6.2 us, at ss -40 C with VDD18 at 1.62 V. From
+10 us on, the ramp current is that of a plain power-up. The tester must
+wait at least 20 us after TEST falls before VDD33 ramps, which is more than
+three times the longest release. The ramp bench holds the same 20 us wait
+at every corner in CI (ramp_current).
+
+## 7. Curves
+
+The curves of the macro are listed in the table below.
+
+| File                          | Content                                                               | Source                  |
+|-------------------------------|-----------------------------------------------------------------------|-------------------------|
+| doc/zap_2kv.png               | 2 kV zap at tt, VDD33 pin, GT, VMID and GB over 200 ns and over the first 5 ns | extracted, `make zap-png` |
+| doc/cr_core_layout.png        | drawn core                                                            | layout, `make layout-png` |
+| doc/model_clamp_iv.png        | clamp I-V, transistors against the model                              | model and extracted     |
+| doc/model_kv_sweep.png        | peak rail voltage for zaps from 0.5 to 4 kV                           | model                   |
+| doc/model_false_trigger.png   | false-trigger boundary over ramps from 1 us to 10 ms                  | model                   |
+| doc/model_leakage.png         | standby leakage against temperature                                   | model                   |
+| doc/model_ontime.png          | clamp on-time over the corners                                        | model                   |
+
+`make zap-png` runs `signoff sim signoff/cloak_rail.toml hbm --corner tt -j 1
+--out build/zap_png` and draws doc/zap_2kv.png from its zap.raw with
+scripts/plot_zap.py. In that run the pin peaks at 3.30 V, 0.74 ns into the
+zap, and from 1 ns on GT - VMID and GB stay above 0.8 V to the end of the
+200 ns. The model curves come with the model's figures (section 9) and are
+not in this revision.
+
+## 8. Integration notes
+
+The macro is placed beside the VDD33 pad, with the VSS pad within the bus
+length below. The HBM rows include the rail bus and core straps that
+cloak_rail carries as kit metal resistors, because the core's extraction
+holds no resistance. The integrator's wiring from each pad to
+the macro must not exceed them. At the kit's typical sheet resistance
+(0.047 Ohm per square on met4, 0.0285 Ohm on met5) they are listed below.
+
+| Element         | Layer              | Size                        | Resistance |
+|-----------------|--------------------|-----------------------------|------------|
+| RBUSV           | met4               | w 50 um, l 120 um (2.4 sq)  | 0.113 Ohm  |
+| RFEEDV          | met5               | 1.032 sq, VDD33 feed strap  | 0.029 Ohm  |
+| RBANDV3/4/5     | met3, met4, met5   | 0.0389 sq each, in parallel | 0.5 mOhm   |
+| RBANDS3/4       | met3, met4         | 0.0188 sq each, in parallel | 0.4 mOhm   |
+| RBUSS           | met4               | w 50 um, l 120 um (2.4 sq)  | 0.113 Ohm  |
+| RTAP            | met4               | w 10 um, l 50 um, taps only | 0.235 Ohm  |
+
+The clamp path from pad to pad is thus about 0.26 Ohm, which drops about
+0.34 V at the 1.33 A peak of a 2 kV zap. Each further 0.1 Ohm adds about
+0.13 V to the peak. In cloak_rail the clamp sources (SC) and the substrate
+taps meet only at the VSS pin, so the integrator's wiring must keep them
+apart up to the VSS pad for the figures to hold.
+
+The macro protects VDD33 against VSS, in both polarities (hbm rows and
+hbmneg rows). It does not protect:
+
+- The I/O pads and the receiver's input pad, which the low-capacitance
+  protection that follows this macro covers.
+- The VDD18 pin, whose only device is its n-well junction.
+- The TEST pin, which reaches only a 20 kOhm res_high_po and needs the pad
+  ring's own input protection.
+
+The upper clamp row and the upper-half NMOS devices sit in one deep n-well
+on VMID (5,987 um2, perimeter 830 um, with n-well edge rings of 1,179 um2),
+and the upper-half PMOS n-wells stay outside it. An n-well guard ring on
+VDD33 surrounds the control area, and p+ rings on VSS surround the drivers
+and detectors. The test switch is not drawn in this revision, so the p+
+ring on VSS around it is a requirement on the layout that places it. The
+kit's models have no parasitic bipolar, so latch-up is not simulated.
+
+## 9. Model
+
+The Python model (model/) holds the clamp I-V curve, the detector's on-time,
+the bias error, leakage against temperature and supply, and the detector's
+response to rail noise. Its parameters are fitted by the model bench to
+block simulations at the same corner, and it integrates the HBM network
+against the clamp curve for the peak rail voltage. The row model_peak holds
+that peak to the transistor zap within 10 % at each corner. The model also
+maps the false-trigger boundary over ramps from 1 us to 10 ms
+(doc/model_false_trigger.png) and sweeps zaps from 0.5 to 4 kV
+(doc/model_kv_sweep.png). No CI run has produced the model's figures yet,
+so model_peak stands in signoff/pending, and neither that row nor the model
+curves have a figure in this revision.
