@@ -114,6 +114,7 @@ schematic hbmneg figures (*) have no value at ss -40 C, where ngspice stalls
 on the schematic core. Every open item is in `signoff/pending`, which
 `make check` prints. The crossings of the ranges are recorded in
 doc/crossings.md and the review findings in doc/design_review.rst.
+The datasheet, with the tester's test-mode procedure, is doc/datasheet.md.
 
 ## 4. Model
 
