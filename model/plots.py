@@ -175,15 +175,17 @@ def record_table(records, failed, command):
              "## 1. Power-up false-trigger boundary", "",
              "The boundary is the longest 0 to 3.63 V ramp whose clamp current reaches 100 uA. "
              "Transistor ramps at half and twice the model's boundary check it. The upper share is the "
-             "upper half's share of the rail on a fast edge, which the model takes for both halves' split.", "",
-             "| Corner | Model boundary (us) | Upper share | Ramp (us) | Transistor (uA) | Model (uA) | Holds |",
-             "|---|---|---|---|---|---|---|"]
+             "upper half's share of the rail on a fast edge, which the model takes for both halves' split, and "
+             "beside it the transistors' share and pin voltage at the ramp's peak clamp current.", "",
+             "| Corner | Model boundary (us) | Upper share | Ramp (us) | Transistor (uA) | Share, pin at peak | "
+             "Model (uA) | Holds |",
+             "|---|---|---|---|---|---|---|---|"]
     for r in records:
         ramp = r["ramp"]
         boundary = ramp["model_boundary_s"]
         text = f"{boundary * 1e6:.3g}" if boundary else "none"
         if not ramp["checks"]:
-            lines.append(f"| {label(r)} | {text} | {ramp['model_split']:.3f} | | | | |")
+            lines.append(f"| {label(r)} | {text} | {ramp['model_split']:.3f} | | | | | |")
         for check in ramp["checks"]:
             measured = ("run failed: " + check["failure"].split(": ")[-1] if check["transistor_a"] is None
                         else f"{check['transistor_a'] * 1e6:.4g}")
@@ -191,8 +193,10 @@ def record_table(records, failed, command):
                 measured += f" (run stopped at {check['stopped_s'] * 1e6:.3g} us)"
             holds = "" if check["transistor_a"] is None else (
                 "yes" if (check["transistor_a"] >= 100e-6) == (check["model_a"] >= 100e-6) else "no")
+            at_peak = ("" if check["transistor_a"] is None
+                       else f"{check['upper_share']:.3f}, {check['pin_v']:.2f} V")
             lines.append(f"| {label(r)} | {text} | {ramp['model_split']:.3f} | {check['rise_s'] * 1e6:.3g} | "
-                         f"{measured} | {check['model_a'] * 1e6:.4g} | {holds} |")
+                         f"{measured} | {at_peak} | {check['model_a'] * 1e6:.4g} | {holds} |")
     lines += ["", "## 2. Excursion on a settled rail", "",
               "The model's excursion that fires a detector is checked with transistor steps at 0.8 and 1.25 "
               "times it. The clamp current is read from 2 ns after the edge, because during the edge the SC "

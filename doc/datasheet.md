@@ -132,9 +132,10 @@ faster ramp leaves VMID behind the rail. In `make crossings` on the
 extracted core (doc/crossings.md, section 4, VDD18 at 0 V), a 30 us ramp
 kept each half at 1.852 V or less at ss -40 C and ff 85 C, but a 10 us ramp
 at ss -40 C put 2.19 V across the upper half, above the invariant, although
-the clamp did not fire. The fastest ramp that does not false-trigger the
-clamp is read from the model's false-trigger map (doc/model_false_trigger.png,
-section 9).
+the clamp did not fire. The model's false-trigger map (section 9) puts the
+longest 0 to 3.63 V ramp that fires the clamp at 4.3 to 13.4 us over the
+corners and temperatures, so a ramp of 100 us has a margin of more than 7.
+Ramps faster than 30 us are outside the operating conditions.
 
 TEST raised on a powered rail (VDD33 at 2.97 or 3.63 V) turns nothing on.
 The VMID-gated PMOS devices stay off, an NMOS on VMID holds the pull-up
@@ -313,17 +314,17 @@ The curves of the macro are listed in the table below.
 | doc/zap_2kv.png               | 2 kV zap at tt, VDD33 pin, GT, VMID and GB over 200 ns and over the first 5 ns | extracted, `make zap-png` |
 | doc/cr_core_layout.png        | drawn core                                                            | layout, `make layout-png` |
 | doc/model_clamp_iv.png        | clamp I-V, transistors against the model                              | model and extracted     |
-| doc/model_kv_sweep.png        | peak rail voltage for zaps from 0.5 to 4 kV                           | model                   |
-| doc/model_false_trigger.png   | false-trigger boundary over ramps from 1 us to 10 ms                  | model                   |
-| doc/model_leakage.png         | standby leakage against temperature                                   | model                   |
-| doc/model_ontime.png          | clamp on-time over the corners                                        | model                   |
+| doc/model_kv_sweep.png        | peak rail voltage for zaps from 0.5 to 4 kV                           | model and extracted     |
+| doc/model_false_trigger.png   | false-trigger boundary over ramps from 1 us to 10 ms, and the excursion that fires on a settled rail | model and extracted |
+| doc/model_leakage.png         | standby leakage against temperature                                   | model and extracted     |
+| doc/model_ontime.png          | clamp on-time over the corners                                        | model and extracted     |
 
 `make zap-png` runs `signoff sim signoff/cloak_rail.toml hbm --corner tt -j 1
 --out build/zap_png` and draws doc/zap_2kv.png from its zap.raw with
 scripts/plot_zap.py. In that run the pin peaks at 3.30 V, 0.74 ns into the
 zap, and from 1 ns on GT - VMID and GB stay above 0.8 V to the end of the
-200 ns. The model curves come with the model's figures (section 9) and are
-not in this revision.
+200 ns. The model curves are drawn by `make map` (section 9), each with the
+transistor runs that check it.
 
 ## 8. Integration notes
 
@@ -370,12 +371,52 @@ kit's models have no parasitic bipolar, so latch-up is not simulated.
 
 The Python model (model/) holds the clamp I-V curve, the detector's on-time,
 the bias error, leakage against temperature and supply, and the detector's
-response to rail noise. Its parameters are fitted by the model bench to
-block simulations at the same corner, and it integrates the HBM network
-against the clamp curve for the peak rail voltage. The row model_peak holds
-that peak to the transistor zap within 10 % at each corner. The model also
-maps the false-trigger boundary over ramps from 1 us to 10 ms
-(doc/model_false_trigger.png) and sweeps zaps from 0.5 to 4 kV
-(doc/model_kv_sweep.png). No CI run has produced the model's figures yet,
-so model_peak stands in signoff/pending, and neither that row nor the model
-curves have a figure in this revision.
+response to rail noise. The model bench of signoff/cloak_rail.toml fits its
+parameters to block simulations of the extracted core at the run's corner,
+integrates the HBM network (100 pF, 1.5 kOhm, 10 ns edge) against the clamp
+for the 2 kV peak, and holds that peak to a transistor zap at the same
+corner (model_peak, at most 10 %). The rail overshoots in the first
+nanosecond of a zap, before the drivers have headroom, so the model carries
+the rail capacitance, the gate share that coupling alone gives, and the
+driver chain's start and charge time, fitted to two 500 Ohm pulses. The
+clamp curve is held as swept, because no compact law fitted it within 6 %
+in voltage (doc/failures.md, section 13).
+
+The model bench's figures at each corner are given in the table below.
+
+| Figure                          | tt 27 C   | ss -40 C  | ff 85 C   |
+|---------------------------------|-----------|-----------|-----------|
+| peak, transistors               | PEAK_TT_T | PEAK_SS_T | PEAK_FF_T |
+| peak, model                     | PEAK_TT_M | PEAK_SS_M | PEAK_FF_M |
+| model_peak (error)              | ERR_TT    | ERR_SS    | ERR_FF    |
+| rail capacitance                | 7.29 pF   | 7.93 pF   | 6.60 pF   |
+| coupled gate share              | 0.497     | 0.511     | 0.484     |
+| RC of the detector              | 1.95 us   | 2.33 us   | 1.58 us   |
+| first inverter's threshold share | 0.415    | 0.409     | 0.421     |
+| on-time, model and transistors  | 1233 and 1178 ns | 1428 and 1391 ns | 1027 and 963 ns |
+
+The model bench also prints the bias error (model against transistors at
+85 C), the leakage fit and its error at 3.3 V, and the false-trigger
+boundary. The on-time is that of the RC node reaching the inverter's
+threshold of a half supply midway between its clamped and its open value,
+and reads 3 to 7 % long.
+
+`make map` runs the model outside CI at tt (-40, 27 and 85 C), ss and ff
+(-40 and 85 C), each fitted afresh, and checks every map with transistor
+runs at the same corner and temperature. The record, generated with its
+curves by model/plots.py, is doc/model_map.md. Its results are summarized
+below.
+
+| Map                         | Model                                   | Transistor checks                                                        |
+|-----------------------------|-----------------------------------------|--------------------------------------------------------------------------|
+| power-up false trigger      | fires up to a 0 to 3.63 V ramp of 4.3 us (ff -40 C) to 13.4 us (ss 85 C) | ramps at half the boundary draw 0.67 to 1.14 A, at twice it 2.3 to 17.6 uA, 14 of 14 agree |
+| split where the clamp fires | upper half 0.505 to 0.507 of the rail  | 0.503 to 0.510 at the peak clamp current                                 |
+| excursion on a 3.3 V rail   | 4.2 to 5.0 V in 1 ns, 4.4 to 5.4 V in 100 ns | steps at 0.8 times it hold, at 1.25 times it fire, 28 of 28 agree       |
+| zap from 0.5 to 4 kV        | 2.78 to 5.08 V                          | within +0.0 to +2.9 % of 35 transistor zaps; 4 kV peak 3.65 to 5.07 V    |
+
+The rail-noise figure is far above any supply noise, because the first
+inverter compares the lagging RC node with the raised half supply. Note
+that on a 1 ns edge the SC wiring carries milliamps of MN_BOT's
+drain-source displacement current during the edge itself, which is not
+clamp conduction. The 4 kV zap at ss 85 C peaks at 5.07 V, above the 5.0 V
+of the 2 kV row and below the 6.0 V of the 4 kV stretch row.
