@@ -386,9 +386,9 @@ The model bench's figures at each corner are given in the table below.
 
 | Figure                          | tt 27 C   | ss -40 C  | ff 85 C   |
 |---------------------------------|-----------|-----------|-----------|
-| peak, transistors               | PEAK_TT_T | PEAK_SS_T | PEAK_FF_T |
-| peak, model                     | PEAK_TT_M | PEAK_SS_M | PEAK_FF_M |
-| model_peak (error)              | ERR_TT    | ERR_SS    | ERR_FF    |
+| peak, transistors               | 3.295 V   | 3.512 V   | 3.069 V   |
+| peak, model                     | 3.355 V   | 3.580 V   | 3.115 V   |
+| model_peak (error)              | 1.8 %     | 1.9 %     | 1.5 %     |
 | rail capacitance                | 7.29 pF   | 7.93 pF   | 6.60 pF   |
 | coupled gate share              | 0.497     | 0.511     | 0.484     |
 | RC of the detector              | 1.95 us   | 2.33 us   | 1.58 us   |
