@@ -94,7 +94,7 @@ the hbmneg rows from the CI run of commit 546819b).
 | step_current          | ≤ 100 uA   | 0.020 uA       | ss 85 C, VDD18 1.62 V          | 60.7 uA   |
 | test_on               | ≥ 20 mA    | 225 mA         | ss (VDD18 1.62 V)              | 209 mA    |
 | bias_error            | ≤ 165 mV   | 30.3 mV        | ss 85 C, 2.97 V, 20 samples    | 12.3 mV   |
-| model_peak            | ≤ 10 %     | not built      |                                | pending   |
+| model_peak            | ≤ 10 %     | 1.94 %         | ss -40 C (tt 1.82 %, ff 1.52 %) |           |
 | test_oxide            | ≤ 1.98 V   | 1.576 V        | tt, VDD18 1.98 V               | 1.576 V   |
 | test_ds               | ≤ 1.98 V   | 1.581 V        | tt, VDD18 1.98 V               | 1.582 V   |
 | test_live_i18         | ≤ 1 uA     | 3.3 pA         | 85 C, VDD18 1.98 V             | 3.3 pA    |

@@ -153,11 +153,12 @@ The tester must therefore:
 ## 5. Electrical characteristics
 
 Every figure below comes from one of two runs. The worst figures are from
-the CI run of commit 350a1ee (`bash .ci/run` on a fresh clone, which runs
+the CI run of commit dffacbc (`bash .ci/run` on a fresh clone, which runs
 `signoff run signoff/cloak_rail.toml` and `signoff run
-signoff/cr_core.toml`), marked CI. The typical figures are from the run
-marked TT, made on commit 230e4ed, whose cells, layout and benches are
-those of 350a1ee:
+signoff/cr_core.toml`, both SIGNOFF PASS), marked CI. Its transistor
+figures equal those of the CI run of commit 350a1ee, whose cells, layout
+and benches it keeps. The typical figures are from the run marked TT, made
+on commit 230e4ed with the same cells, layout and benches:
 
 ```
 signoff sim signoff/cloak_rail.toml stress startup standby hbm hbmneg hbm4k ontime ramp step \
@@ -195,7 +196,7 @@ below.
 | step_current       | clamp channel current, 3.3 to 3.6 V in 1 ns                        | ≤ 100 uA   | 0.020 uA  | ss 85 C, VDD18 1.62 V          | 0.018 uA     | extracted | CI  |
 | test_on            | clamp current, TEST high, 0.2 V forced on VDD33                    | ≥ 20 mA    | 225 mA    | ss (-40 C, VDD18 1.62 V)       | 250 mA       | extracted | CI  |
 | bias_error         | VMID error at 85 C, 2.97 and 3.63 V, 20 mismatch samples           | ≤ 165 mV   | 30.3 mV   | ss 85 C, 2.97 V                | 27.7 mV      | extracted | CI  |
-| model_peak         | model against transistors, 2 kV peak rail voltage                  | ≤ 10 %     | see section 9 |                            |              | model and extracted |     |
+| model_peak         | model against transistors, 2 kV peak rail voltage                  | ≤ 10 %     | 1.94 %    | ss -40 C                       | 1.82 %       | model and extracted | CI  |
 | test_oxide         | gate oxide in test mode, VDD18 1.98 V                              | ≤ 1.98 V   | 1.576 V   | tt                             | 1.576 V      | extracted | CI  |
 | test_ds            | drain-source in test mode, VDD18 1.98 V                            | ≤ 1.98 V   | 1.581 V   | tt                             | 1.581 V      | extracted | CI  |
 | test_live_i18      | VDD18 current, TEST high, VDD33 2.97 and 3.63 V, -40 and 85 C      | ≤ 1 uA     | 3.3 pA    | 85 C, VDD18 1.98 V             | 3.3 pA       | extracted | CI  |
@@ -382,7 +383,8 @@ driver chain's start and charge time, fitted to two 500 Ohm pulses. The
 clamp curve is held as swept, because no compact law fitted it within 6 %
 in voltage (doc/failures.md, section 13).
 
-The model bench's figures at each corner are given in the table below.
+The model bench's figures at each corner, from the CI run of commit dffacbc
+(section 5), are given in the table below.
 
 | Figure                          | tt 27 C   | ss -40 C  | ff 85 C   |
 |---------------------------------|-----------|-----------|-----------|
