@@ -155,9 +155,12 @@ the fix that the design carries, and the bench and row that cover it.
      - A 10 us ramp at ss -40 C fires the clamp, and the halves do not
        share the rail.
      - medium
-     - Recorded outside CI by ``make crossings``. No change to the
-       detectors.
-     - doc/crossings.md.
+     - Recorded outside CI by ``make crossings`` and mapped by ``make map``:
+       the model fires the clamp up to a ramp of 4.3 to 13.4 us, with the
+       upper half at 0.503 to 0.510 of the rail where it fires in the
+       transistor checks. No change to the detectors, because the rows'
+       100 us ramp has a margin of more than 7.
+     - doc/crossings.md, doc/model_map.md (section 1).
    * - DR-14
      - The negative zap had no bench and stopped on "timestep too small".
      - low
