@@ -164,3 +164,22 @@ and 2.4 V did not fire.
 
 Fix: the condition is lag > (1 - threshold)(half + split x excursion) at
 the end of the edge. A step then needs about 4.7 V at tt.
+
+## 17. Map runs stopped on the time step at -40 C
+
+The transistor ramps at half the false-trigger boundary at tt and ss
+-40 C, and two ss -40 C steps, stopped on "timestep too small" at VMID
+after the clamp had fired from a 1 Ohm source, and the first map runs lost
+the whole corner. Steps ten times shorter and rshunt did not help.
+
+Fix: the map keeps a run that stops on the time step, reads its figure up
+to where it stopped, and records that time beside it in doc/model_map.md.
+
+## 18. Steps of 1 ns read as fired
+
+The first map read every 1 ns step on a settled rail as fired, with about
+3 mA in the SC wire load, while both gates stayed under 0.07 V. The current
+was MN_BOT's drain-source displacement current during the edge.
+
+Fix: the step's clamp current is read from 2 ns after the edge. All 28 step
+checks then agree with the model.
