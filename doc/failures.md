@@ -128,6 +128,10 @@ driver chain's start and the gate's charge time, fitted to two 500 Ohm
 pulses at the same corner. Peak errors are now under 2 % at all three
 corners.
 
+Runs: `signoff sim signoff/cloak_rail.toml hbm --corner tt` (and ss, ff) on the
+extracted core, and model/bench.py on those runs' netlists. The errors after the
+fix are those of the model bench in the CI run of commit dffacbc.
+
 ## 13. Alpha-power fit of the clamp off by 40 %
 
 A short-channel alpha-power law with a series resistance fitted the DC
@@ -135,6 +139,9 @@ sweeps to only 20 to 40 % in current, which is 6 % in voltage at 1.3 A.
 
 Fix: the clamp is held as the swept curve itself, log current over the pin
 voltage and the gate share, interpolated between the nine swept shares.
+
+Run: a least-squares fit to the DC sweeps of the model's clamp I-V deck at
+tt, extracted core, outside the repository.
 
 ## 14. Detector threshold read low with the clamp on
 
@@ -145,6 +152,9 @@ across the rail bus, and the threshold share read 0.34 instead of 0.41.
 Fix: the upper gate is held on VMID during the sweep, and the share is
 taken against the core's own supply.
 
+Run: the model bench at tt (`signoff sim signoff/cloak_rail.toml model
+--corner tt`), extracted core.
+
 ## 15. RC constant of 12 us at ss -40 C
 
 With the stiff 5 V edge at ss -40 C the clamp fires again about 1 us
@@ -153,6 +163,8 @@ both rises and read 11.9 us.
 
 Fix: the fit stops where the RC node first passes 30 % of its supply,
 before either half lets go.
+
+Run: the model bench at ss, extracted core.
 
 ## 16. Rail-noise threshold off by a factor of 2.5
 
@@ -165,6 +177,8 @@ and 2.4 V did not fire.
 Fix: the condition is lag > (1 - threshold)(half + split x excursion) at
 the end of the edge. A step then needs about 4.7 V at tt.
 
+Run: the first `make map`, model against extracted-core transistor steps at tt.
+
 ## 17. Map runs stopped on the time step at -40 C
 
 The transistor ramps at half the false-trigger boundary at tt and ss
@@ -175,6 +189,8 @@ the whole corner. Steps ten times shorter and rshunt did not help.
 Fix: the map keeps a run that stops on the time step, reads its figure up
 to where it stopped, and records that time beside it in doc/model_map.md.
 
+Runs: the first two `make map` runs, extracted core.
+
 ## 18. Steps of 1 ns read as fired
 
 The first map read every 1 ns step on a settled rail as fired, with about
@@ -183,3 +199,6 @@ was MN_BOT's drain-source displacement current during the edge.
 
 Fix: the step's clamp current is read from 2 ns after the edge. All 28 step
 checks then agree with the model.
+
+Run: the second `make map`, extracted core, and a rerun of one tt 27 C step
+deck with the gates saved.
