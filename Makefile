@@ -8,7 +8,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS   := cr_bias cr_detector cr_driver cr_clamp cr_testsw cr_core cloak_rail
+CELLS   := cr_bias cr_trigger cr_driver cr_clamp cr_lift cr_restore cr_testsw cr_core cloak_rail
 
 CONFIGS := signoff/cloak_rail.toml signoff/cr_core.toml
 
@@ -30,9 +30,16 @@ build/cloak_rail.spice: $(addprefix cells/,$(addsuffix .spice,$(CELLS)))
 layout: build/layout/cr_core.gds
 	$${PYTHON_EXE:-$(PYTHON)} scripts/ring_ties.py build/layout/cr_core.gds --substrate VSS --isolated VMID
 
-build/layout/cr_core.gds: layout/cr_core.tcl
+# The trigger's blocks are drawn first, each saved as a cell that the core
+# script places.
+SUBCELLS := cr_trigger cr_lift cr_restore
+
+build/layout/cr_core.gds: layout/common.tcl $(addprefix layout/,$(addsuffix .tcl,$(SUBCELLS) cr_core))
 	rm -rf build/layout
 	mkdir -p build/layout
+	cd build/layout && for cell in $(SUBCELLS); do \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl > $$cell.log 2>&1 || exit 1; \
+	done
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/cr_core.tcl > magic.log 2>&1
 	@grep -E '^[A-Za-z0-9_]+ += ' build/layout/magic.log
 
@@ -40,7 +47,7 @@ build/layout/cr_core.gds: layout/cr_core.tcl
 # device has a width that the schematic also gives the kit's models.
 extract: build/extracted/cr_core_units.spice
 
-build/extracted/cr_core_units.spice: build/layout/cr_core.gds $(addprefix cells/,$(addsuffix .spice,cr_bias cr_detector cr_driver cr_clamp cr_core))
+build/extracted/cr_core_units.spice: build/layout/cr_core.gds $(addprefix cells/,$(addsuffix .spice,cr_bias cr_trigger cr_driver cr_clamp cr_lift cr_restore cr_core))
 	signoff extract signoff/cr_core.toml
 	$(PYTHON) scripts/merge_fingers.py build/extracted/cr_core.spice $@ --most 80
 

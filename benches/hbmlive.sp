@@ -26,8 +26,8 @@ CHBM   zap   hbm   100p
 RHBM   hbm   vdd33 1.5k
 
 * ---- run -------------------------------------------------------------------------------
-* Two runs from the same operating point: a fine one through the zap for the
-* peak and the stress figure, and a coarse one to 110 us after it.
+* Runs from the same operating point: a fine one through the zap for the
+* peak and the stress figure, and two to 110 us after it.
 .control
 tran 20p 5u 0 0.2n
 meas tran vpeak      max v(vdd33)      from=2e-6 to=5e-6
@@ -40,13 +40,25 @@ write zap.raw
 destroy all
 
 * return to standby, 100 us after the zap
-tran 50p 112u 0 20n
+* The recovery is read from two runs of the whole event, at a maximum step
+* of 10 ns and of 5 ns. A state left by the zap can depend on the step, so
+* the finer run gives the figure and the difference between the two is
+* printed beside it.
+tran 50p 112u 0 10n
+let centre = abs(1000*(v(xdut.vmid) - v(vdd33)/2))
+meas tran vmid_coarse max centre from=102e-6 to=112e-6
+set coarse = $&vmid_coarse
+destroy all
+
+tran 50p 112u 0 5n
 let supply = -1e6*i(V33)
 let centre = abs(1000*(v(xdut.vmid) - v(vdd33)/2))
 meas tran i_before   avg supply from=1e-6   to=2e-6
 meas tran i_after    avg supply from=102e-6 to=112e-6
 meas tran vmid_after max centre from=102e-6 to=112e-6
 let idelta = abs(i_after - i_before)
+let vmid_step = abs(vmid_after - $coarse)
 echo "idelta_ua = $&idelta"
+echo "vmid_step_mv = $&vmid_step"
 .endc
 .end

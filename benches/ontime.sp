@@ -16,15 +16,17 @@ CTEST  test  0     1p
 XDUT   vdd33 0     vdd18 test cloak_rail
 
 * ---- run -------------------------------------------------------------------------------
-* The edge starts at 0, and each gate drive is taken from 20 ns on.
+* The edge starts at 0, and each gate drive is taken from 20 ns on. The
+* timer holds both gates for 2.5 to 4 us on this edge, so the window runs to
+* 12 us; a gate still on at its end prints no figure and fails the row.
 .save v(xdut.gt) v(xdut.vmid) v(xdut.gb)
-.tran 1n 4u 0 5n
+.tran 1n 12u 0 5n
 .control
 run
 let drive_u = v(xdut.gt) - v(xdut.vmid)
 let drive_l = v(xdut.gb)
-meas tran gt_peak max drive_u from=20n to=4u
-meas tran gb_peak max drive_l from=20n to=4u
+meas tran gt_peak max drive_u from=20n to=12u
+meas tran gb_peak max drive_l from=20n to=12u
 let half_u = gt_peak/2
 let half_l = gb_peak/2
 meas tran ton_u when drive_u=$&half_u fall=1 td=20n

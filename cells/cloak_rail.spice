@@ -32,15 +32,17 @@ RTAP1   vssc    VSS     sky130_fd_pr__res_generic_m1  w=323.2  l=3.465
 RTAP2   vssc    VSS     sky130_fd_pr__res_generic_m2  w=323.2  l=3.465
 
 * ---- well and deep n-well junctions ----------------------------------------------
-* Drawn areas and perimeters from layout/cr_core.tcl. Extraction drops these
-* diodes, so they stay here.
+* Drawn areas and perimeters that the layout scripts print (the core with
+* its trigger, lift and restore cells). Extraction drops these diodes, so
+* they stay here. The wells of the timer's diode stack sit on nets inside
+* the core (about 57 um2 each); their leakage of picoamps is not modelled.
 * The kit's pd2nw (its n-well diode) stands for each n-well junction.
 * DNW under the upper clamp row and the upper-half NMOS, tied to VMID
-XJDN    vssc  vmid    sky130_fd_pr__model__parasitic__diode_ps2dn  area=7166  perim=1649
+XJDN    vssc  vmid    sky130_fd_pr__model__parasitic__diode_ps2dn  area=7365  perim=1763
 * upper-half PMOS n-wells at VDD33
-XJNWU   vssc  vdd33c  sky130_fd_pr__model__parasitic__diode_pd2nw  area=1882  perim=1818
+XJNWU   vssc  vdd33c  sky130_fd_pr__model__parasitic__diode_pd2nw  area=1916  perim=1854
 * lower-half PMOS n-wells at VMID
-XJNWL   vssc  vmid    sky130_fd_pr__model__parasitic__diode_pd2nw  area=134   perim=70
+XJNWL   vssc  vmid    sky130_fd_pr__model__parasitic__diode_pd2nw  area=168   perim=106
 * bias stack wells at the stack midpoints
 XJWU    vssc  upper   sky130_fd_pr__model__parasitic__diode_pd2nw  area=76    perim=40
 XJWL    vssc  lower   sky130_fd_pr__model__parasitic__diode_pd2nw  area=76    perim=40

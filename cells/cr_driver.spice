@@ -3,6 +3,7 @@
 * ==========================================================================
 
 .subckt cr_driver VH VL IN OUT BLK
+.param wn3=4 ln3=0.15
 
 * ---- second inverter ----------------------------------------------------------
 XP2   mid  IN   VH  VH  sky130_fd_pr__pfet_01v8  w=24.0  l=0.25  ad=6.96  as=6.96  pd=48.58  ps=48.58
@@ -19,8 +20,11 @@ XP3   pull  mid  VH    well  sky130_fd_pr__pfet_01v8  w=240  l=0.25  nf=16  ad=3
 * Series device with its gate on BLK. In test mode BLK rises to VDD18, so the
 * output stage can't conduct from the lifted gate back into a dead VH.
 XPS   OUT   BLK  pull  well  sky130_fd_pr__pfet_01v8  w=240  l=0.25  nf=16  ad=34.8  as=34.8  pd=76.6  ps=76.6
-* holds the clamp gate at VL against the coupling MIM on a 1 ns supply step
-XN3   OUT   mid  VL    VL    sky130_fd_pr__nfet_01v8  w=80   l=0.15  nf=8   ad=11.6  as=11.6  pd=27.3  ps=27.3
+* Small, so that it does not fight the rail's edge coupled onto the gate in
+* the first nanosecond of a zap, and sized per half by the core. The 80 um
+* device of the per-half detectors held GT within 0.1 V of VMID for 0.5 ns
+* on a powered rail.
+XN3   OUT   mid  VL    VL    sky130_fd_pr__nfet_01v8  w={wn3}  l={ln3}  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ---- BLK hold ---------------------------------------------------------------------
 * Holds BLK at VL whenever VH is up, against the series gate's coupling in a
@@ -37,7 +41,7 @@ XPW2  well  VH   OUT   well  sky130_fd_pr__pfet_01v8  w=20.0  l=0.25  nf=2  ad=2
 
 * ---- coupling -------------------------------------------------------------------
 * Lifts OUT with VH on a fast edge, so the clamp conducts before the
-* inverters have headroom in an unpowered zap.
+* inverters have headroom.
 XCC   VH   OUT  sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 .ends cr_driver

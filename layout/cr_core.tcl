@@ -6,100 +6,15 @@ units microns
 load cr_core
 box 0 0 0 0
 drc off
+source [file join [file dirname [info script]] common.tcl]
 
 # ---- helpers ----------------------------------------------------------------
 
-proc um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# The kit's contact procedures read the box in internal units.
-proc kit {procedure x1 y1 x2 y2 args} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    units internal
-    sky130::$procedure {*}$args
-    units microns
-}
-
-proc place {device name cx cy args} {
-    box position 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$cx - ($x2 - $x1) / 2.0}]] [um [expr {$cy - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
-# Drawn well areas, kept per net for the printed figures
-proc well_note {net x1 y1 x2 y2 {inset 0}} {
-    global wells
-    set w [expr {abs($x2 - $x1)}]
-    set h [expr {abs($y2 - $y1)}]
-    set area [expr {$w * $h}]
-    set perimeter [expr {2.0 * ($w + $h)}]
-    if {$inset > 0} {
-        set wi [expr {$w - 2.0 * $inset}]
-        set hi [expr {$h - 2.0 * $inset}]
-        set area [expr {$area - $wi * $hi}]
-        set perimeter [expr {$perimeter + 2.0 * ($wi + $hi)}]
-    }
-    lassign [dict get $wells $net] a p
-    dict set wells $net [list [expr {$a + $area}] [expr {$p + $perimeter}]]
-}
+# Drawn well areas per net, for the printed figures
 set wells [dict create]
 foreach net {dnw_vmid nwell_vdd33 nwell_vmid nwell_upper nwell_lower nwell_dnw_ring_vmid \
         nwell_drvu_well nwell_drvl_well} {
     dict set wells $net {0.0 0.0}
-}
-
-proc pin {name layer x y} {
-    rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make
-}
-
-proc v2 {x y} { kit via2_draw [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
-proc v3 {x y} { kit via3_draw [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
-proc v23 {x y} {
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    v2 $x $y
-    v3 $x $y
-}
-proc v1 {x y} { kit via1_draw [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] }
-
-# Vertical met3 between two met2 points
-proc m3v {x y1 y2} {
-    rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
-    v2 $x $y1
-    v2 $x $y2
-}
-
-# Metal1 on the four sides of a generator's li ring, clear of the corners
-proc ring_metal {cx cy hx hy} {
-    kit mcon_draw [expr {$cx - $hx + 0.4}] [expr {$cy + $hy - 0.085}] [expr {$cx + $hx - 0.4}] [expr {$cy + $hy + 0.085}] horz
-    kit mcon_draw [expr {$cx - $hx + 0.4}] [expr {$cy - $hy - 0.085}] [expr {$cx + $hx - 0.4}] [expr {$cy - $hy + 0.085}] horz
-    kit mcon_draw [expr {$cx - $hx - 0.085}] [expr {$cy - $hy + 0.4}] [expr {$cx - $hx + 0.085}] [expr {$cy + $hy - 0.4}] vert
-    kit mcon_draw [expr {$cx + $hx - 0.085}] [expr {$cy - $hy + 0.4}] [expr {$cx + $hx + 0.085}] [expr {$cy + $hy - 0.4}] vert
-}
-
-# Metal1 across the four corners of such a ring, so that every side is strapped
-proc ring_corners {cx cy hx hy} {
-    foreach sx {-1 1} {
-        foreach sy {-1 1} {
-            set x [expr {$cx + $sx * $hx}]
-            set y [expr {$cy + $sy * $hy}]
-            rect m1 [expr {$x + $sx * 0.115}] [expr {$y - 0.115}] [expr {$x - $sx * 0.45}] [expr {$y + 0.115}]
-            rect m1 [expr {$x - 0.115}] [expr {$y + $sy * 0.115}] [expr {$x + 0.115}] [expr {$y - $sy * 0.45}]
-        }
-    }
 }
 
 # Cuts that the GDS output puts in a contact box, for the printed via counts
@@ -133,12 +48,12 @@ proc tap_via {group layer x1 y1 x2 y2} {
 # low_exit (0 keeps them inside).
 proc mos {kind name cx cy w l nf gside up_exit low_exit} {
     if {$kind eq "n"} {
-        set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
+        set pitch [expr {$l + ($nf == 1 ? 0.29 : 0.33)}]
         set gap   0.275
         set ry    [expr {$w / 2.0 + 0.785}]
         place sky130_fd_pr__nfet_01v8 $name $cx $cy w $w l $l nf $nf guard 1
     } else {
-        set pitch 0.54
+        set pitch [expr {$l + 0.29}]
         set gap   0.32
         set ry    [expr {$w / 2.0 + 0.83}]
         place sky130_fd_pr__pfet_01v8 $name $cx $cy w $w l $l nf $nf guard 1
@@ -299,10 +214,6 @@ set ring_y2  134.5
 set pmos_top 92.0
 set nmos_bot 45.5
 
-# Detector MIM and rc riser, offsets from the centre line
-set det_cap_u  137.87
-set rc_riser_u 112.31
-
 proc X {u} {
     global mid_x side
     return [expr {$mid_x + $side * $u}]
@@ -413,25 +324,29 @@ proc track {y ua ub} {
 }
 
 proc half {tag} {
-    global side mid_x pmos_top nmos_bot rc_riser_u
+    global side mid_x pmos_top nmos_bot
 
     set t_trig 71.0
     set t_vh   71.8
-    set t_rc   72.6
     set t_mid  73.4
     set t_out  74.2
     set t_blk  75.0
 
     # ---- NMOS row, sources on the VL rail ----
     set y0 $nmos_bot
-    set n1 [mos n ${tag}N1 [X 3.9]  [expr {$y0 + 1.0}] 2.0  0.15 1 [expr {-$side}] 0 0]
     set n2 [mos n ${tag}N2 [X 7.4]  [expr {$y0 + 3.0}] 6.0  0.15 2 [expr {-$side}] 0 0]
-    set n3 [mos n ${tag}N3 [X 13.3] [expr {$y0 + 5.0}] 10.0 0.15 8 [expr {-$side}] 0 0]
+    # The output pull-downs are small, so that they do not fight the rail's
+    # edge coupled onto the gates: the upper one long, the lower one faster.
+    if {$side < 0} {
+        set n3 [mos n ${tag}N3 [X 13.3] [expr {$y0 + 1.0}] 2.0 2.0 1 [expr {-$side}] 0 0]
+    } else {
+        set n3 [mos n ${tag}N3 [X 13.3] [expr {$y0 + 2.0}] 4.0 0.15 1 [expr {-$side}] 0 0]
+    }
     set nb [mos n ${tag}NB [X 43.5] [expr {$y0 + 2.0}] 4.0  0.15 1 $side 0 0]
     rect m3 [X 1.5] [expr {$y0 - 1.2}] [X 46.0] [expr {$y0 + 0.75}]
-    foreach u {3.9 7.4 13.3 18.0 43.5} { tie_down [X $u] [expr {$y0 - 0.785}] }
-    foreach u {3.9 7.4 13.3 43.5} { v2 [X $u] [expr {$y0 + 0.45}] }
-    foreach u {12.0 14.6} { v2 [X $u] [expr {$y0 + 0.45}] }
+    foreach u {7.4 13.3 18.0 43.5} { tie_down [X $u] [expr {$y0 - 0.785}] }
+    foreach u {7.4 43.5} { v2 [X $u] [expr {$y0 + 0.45}] }
+    v2 [X [expr {$side < 0 ? 12.155 : 13.52}]] [expr {$y0 + 0.45}]
 
     # ---- park device ----
     # The 1 um strips are too short for the usual bars, so source, drain and
@@ -450,26 +365,8 @@ proc half {tag} {
     rect m2 [X 16.3] [expr {$ym + 0.645}] [X 18.16] [expr {$ym + 0.905}]
     rect m2 [X 16.3] [expr {$ym + 0.645}] [X 16.7] [expr {$ym + 1.15}]
 
-    # ---- RC resistor, turned so that both ends face the channel ----
-    set seg   22.935
-    set ring  [expr {$seg / 2.0 + 0.565}]
-    place sky130_fd_pr__res_high_po_0p35 ${tag}R [X 32.0] 56.4 w 0.35 l $seg nx 20 snake 1 guard 1
-    select cell ${tag}R
-    upsidedown
-    select clear
-    ring_metal [X 32.0] 56.4 8.625 $ring
-    rect m3 [X 24.0] 43.9 [X 40.0] 44.4
-    tie_down [X 32.0] [expr {56.4 - $ring}]
-    foreach u {24.115 39.885} {
-        set x [X $u]
-        kit mcon_draw [expr {$x - 0.085}] 66.0 [expr {$x + 0.085}] 67.8 vert
-        kit via1_draw [expr {$x - 0.13}]  66.0 [expr {$x + 0.13}]  67.8
-        kit via2_draw [expr {$x - 0.2}]   66.2 [expr {$x + 0.2}]   67.6
-    }
-
     # ---- PMOS row, tops aligned under the VH rail ----
     set y1 $pmos_top
-    set p1 [mos p ${tag}P1 [X 3.9]  [expr {$y1 - 2.0}] 4.0  0.25 1  [expr {-$side}] 0 0]
     set p2 [mos p ${tag}P2 [X 8.0]  [expr {$y1 - 3.0}] 6.0  0.25 4  [expr {-$side}] 0 0]
     set w1 [mos p ${tag}W1 [X 13.6] [expr {$y1 - 5.0}] 10.0 0.25 2  [expr {-$side}] 0 $side]
     set w2 [mos p ${tag}W2 [X 17.6] [expr {$y1 - 5.0}] 10.0 0.25 2  $side [expr {-$side}] 0]
@@ -482,7 +379,7 @@ proc half {tag} {
 
     # VH rail and the source taps under it
     rect m4 [X 1.5] [expr {$y1 - 0.75}] [X 52.0] [expr {$y1 + 1.5}]
-    foreach u {3.9 7.4 8.6 13.6 21.5 24.5 27.5 30.0} {
+    foreach u {7.4 8.6 13.6 21.5 24.5 27.5 30.0} {
         v23 [X $u] [expr {$y1 - 0.45}]
     }
     rect m1 [X 3.06] [expr {$y1 + 0.715}] [X 9.65] [expr {$y1 + 0.945}]
@@ -502,34 +399,35 @@ proc half {tag} {
     m3v [X 31.35] [expr {$y1 - 11.3}] [expr {$y1 - 3.7}]
 
     # ---- channel ----
-    track $t_trig 3.9 5.8
+    track $t_trig 1.5 5.8
     track $t_vh   19.26 44.84
-    track $t_rc   2.535 $rc_riser_u
     track $t_mid  7.4 20.06
     track $t_out  [expr {$side < 0 ? 0.5 : 11.94}] 46.0
     track $t_blk  16.5 46.5
 
-    m3v [X 2.535] [expr {$y0 + 2.0}] [expr {$y1 - 2.0}]
-    v2  [X 2.535] $t_rc
-    m3v [X 3.9]   [expr {$y0 + 1.5}] [expr {$y1 - 3.0}]
-    v2  [X 3.9]   $t_trig
     m3v [X 5.8]   [expr {$y0 + 3.0}] [expr {$y1 - 3.0}]
     v2  [X 5.8]   $t_trig
     m3v [X 7.4]   [expr {$y0 + 4.5}] [expr {$y1 - 4.5}]
     v2  [X 7.4]   $t_mid
-    m3v [X 10.26] [expr {$y0 + 5.0}] $t_mid
+    if {$side < 0} {
+        m3v [X 11.035] [expr {$y0 + 2.3}] $t_mid
+    } else {
+        m3v [X 11.96] [expr {$y0 + 3.3}] $t_mid
+    }
     m3v [X 20.06] [expr {$ym + 1.0}] [expr {$y1 - 7.5}]
     v2  [X 20.06] $t_mid
     m3v [X 16.5]  [expr {$ym + 0.95}] $t_blk
-    m3v [X 13.3]  [expr {$y0 + 7.5}] $t_out
+    if {$side < 0} {
+        m3v [X 14.445] [expr {$y0 + 1.5}] $t_out
+    } else {
+        m3v [X 13.08] [expr {$y0 + 3.0}] $t_out
+    }
     m3v [X 11.94] $t_out [expr {$y1 - 5.0}]
     m3v [X 17.6]  $t_out [expr {$y1 - 7.5}]
     m3v [X 35.0]  $t_out [expr {$y1 - 11.3}]
     m3v [X 43.5]  [expr {$y0 + 3.0}] $t_blk
     m3v [X 42.64] $t_blk [expr {$y1 - 7.5}]
     m3v [X 44.84] [expr {$y0 + 2.0}] $t_vh
-    m3v [X 39.885] 66.9 $t_vh
-    m3v [X 24.115] 66.9 $t_rc
     m3v [X 19.26] $t_vh [expr {$y1 - 5.0}]
     rect m3 [expr {[X 19.26] - 0.2}] [expr {$y1 - 5.0}] [expr {[X 19.26] + 0.2}] [expr {$y1 - 0.25}]
     v3 [X 19.26] [expr {$y1 - 0.45}]
@@ -537,8 +435,6 @@ proc half {tag} {
     # ---- coupling and RC capacitors ----
     m3v [X 46.0] $t_out 104.0
     rect m3 [X 46.0] 103.6 [X 63.0] 104.4
-    rect m4 [expr {[X $rc_riser_u] - 0.35}] [expr {$t_rc - 0.35}] [expr {[X $rc_riser_u] + 0.35}] 93.2
-    v23 [X $rc_riser_u] $t_rc
 }
 
 # ---- MIM arrays ------------------------------------------------------------------------------
@@ -593,24 +489,19 @@ track 74.2 46.0 [expr {$gb_x - $mid_x + 0.15}]
 rect m2 [expr {$mid_x - 0.65}] [expr {$row_top + 4.95}] [expr {$mid_x - 0.35}] 74.4
 
 # ---- capacitors ---------------------------------------------------------------------------------
-# XCU's capm keeps 1.34 um (capm.11) from the OUT riser at X 46, and the
-# detector array moves out to make room.
+# XCU's capm keeps 1.34 um (capm.11) from the OUT riser at X 46.
 set side -1
 set bar_cu [mim_array XCU [X 79.5] 69.3 29.5 1]
-set bar_cd [mim_array XCDU [X $det_cap_u] 67.85 22.25 0]
 place sky130_fd_pr__cap_mim_m3_1 XCCU [X 78.34] 117.7 w 30 l 30
 rect m4 [expr {[X 78.34] - 3.0}] [expr {$bar_cu - 0.5}] [expr {[X 78.34] + 3.0}] 103.5
-rect m4 [X $det_cap_u] [expr {$bar_cd - 0.5}] [X [expr {$rc_riser_u - 0.35}]] [expr {$bar_cd + 0.5}]
 
 set side 1
 set bar_cl [mim_array XCL [X 78.34] 70.6 25 0]
-set bar_cd [mim_array XCDL [X $det_cap_u] 67.85 22.25 1]
 place sky130_fd_pr__cap_mim_m3_1 XCCL [X 78.34] 117.7 w 30 l 30
 select cell XCCL
 sideways
 select clear
 rect m4 [expr {[X 78.34] - 3.0}] [expr {$bar_cl - 0.5}] [expr {[X 78.34] + 3.0}] 103.5
-rect m4 [X $det_cap_u] [expr {$bar_cd - 0.5}] [X [expr {$rc_riser_u - 0.35}]] [expr {$bar_cd + 0.5}]
 rect m4 [X 78.34] [expr {$bar_cl - 0.5}] 357.0 [expr {$bar_cl + 0.5}]
 
 # ==========================================================================
@@ -680,6 +571,110 @@ v3 $x 103.2
 kit via4_draw [expr {$x - 0.6}] 102.6 [expr {$x + 0.6}] 103.8
 
 # ==========================================================================
+# Trigger strip
+# ==========================================================================
+# The whole-rail trigger, the gate lift and the restore legs are cells of
+# their own, placed in a strip above the control area. Under the strip VSS
+# runs on metal2, VMID on metal4, and GT, GB and TH on metal1. The readers'
+# outputs drop to the drivers on metal3 and then on metal4, which passes the
+# bias row through the 3 um gap between the two VH rails.
+
+set strip_y   142.0
+set restore_x 6.0
+set trig_x    144.5
+set lift_x    246.5
+set top_y     230.0
+
+getcell cr_restore child 0 0 parent $restore_x $strip_y
+getcell cr_trigger child 0 0 parent $trig_x    $strip_y
+getcell cr_lift    child 0 0 parent $lift_x    $strip_y
+
+# ---- VSS from the guard ring's top side ----
+kit via1_draw 199.4 104.37 200.6 104.63
+rect m2 199.6 104.2 200.4 137.0
+rect m2 $restore_x 136.0 [expr {$lift_x + 23.5}] 137.0
+foreach x [list [expr {$restore_x + 6.0}] [expr {$trig_x + 75.9}] [expr {$lift_x + 21.435}]] {
+    rect m3 [expr {$x - 1.0}] 136.1 [expr {$x + 1.0}] [expr {$strip_y + 0.2}]
+    kit via2_draw [expr {$x - 0.8}] 136.2 [expr {$x + 0.8}] 136.8
+}
+
+# ---- VMID from the bias row's metal3 ----
+set x [expr {$mid_x - 9.4}]
+rect m4 [expr {$x - 0.4}] 102.4 [expr {$x + 0.4}] 138.4
+v3 $x 102.8
+rect m4 $restore_x 137.4 [expr {$lift_x + 1.9}] 138.4
+set x [expr {$restore_x + 16.0}]
+rect m4 [expr {$x - 0.5}] 137.4 [expr {$x + 0.5}] [expr {$strip_y + 4.4}]
+v3 $x [expr {$strip_y + 3.9}]
+set x [expr {$trig_x + 66.5}]
+rect m4 [expr {$x - 0.5}] 137.4 [expr {$x + 0.5}] [expr {$strip_y + 1.8}]
+v3 $x [expr {$strip_y + 1.3}]
+set x [expr {$lift_x + 1.58}]
+v23 $x 137.9
+rect m2 [expr {$x - 0.15}] 137.7 [expr {$x + 0.15}] [expr {$strip_y + 0.6}]
+
+# ---- GT to the restore cell ----
+set x 126.0
+rect m3 [expr {$x - 0.2}] 103.6 [expr {$x + 0.2}] 139.2
+kit via2_draw [expr {$x - 0.2}] 138.8 [expr {$x + 0.2}] 139.2
+kit via1_draw [expr {$x - 0.13}] 138.87 [expr {$x + 0.13}] 139.13
+set xr [expr {$restore_x + 58.5}]
+rect m1 $xr 138.8 [expr {$x + 0.2}] 139.2
+kit via1_draw [expr {$xr - 0.13}] 138.87 [expr {$xr + 0.13}] 139.13
+rect m2 [expr {$xr - 0.15}] 138.8 [expr {$xr + 0.15}] [expr {$strip_y + 0.6}]
+
+# ---- GB to the lift and the restore cell ----
+# The riser keeps clear of XCCL's capm, whose bottom plate is GB too.
+rect m3 240.0 103.6 243.0 [expr {$strip_y + 0.2}]
+rect m3 240.0 140.4 [expr {$lift_x + 12.5}] [expr {$strip_y + 0.2}]
+set x 240.6
+kit via2_draw [expr {$x - 0.2}] 139.7 [expr {$x + 0.2}] 140.1
+kit via1_draw [expr {$x - 0.13}] 139.77 [expr {$x + 0.13}] 140.03
+set xr [expr {$restore_x + 108.5}]
+rect m1 $xr 139.7 [expr {$x + 0.2}] 140.1
+kit via1_draw [expr {$xr - 0.13}] 139.77 [expr {$xr + 0.13}] 140.03
+rect m2 [expr {$xr - 0.15}] 139.7 [expr {$xr + 0.15}] [expr {$strip_y + 0.6}]
+
+# ---- TH from the trigger to the lift's sink ----
+set x [expr {$trig_x + 24.425}]
+rect m3 [expr {$x - 0.4}] 140.6 [expr {$x + 0.4}] [expr {$strip_y + 0.2}]
+kit via2_draw [expr {$x - 0.2}] 140.6 [expr {$x + 0.2}] 141.0
+kit via1_draw [expr {$x - 0.13}] 140.67 [expr {$x + 0.13}] 140.93
+set xl [expr {$lift_x + 14.835}]
+rect m1 $x 140.6 $xl 141.0
+kit via1_draw [expr {$xl - 0.13}] 140.67 [expr {$xl + 0.13}] 140.93
+rect m2 [expr {$xl - 0.15}] 140.6 [expr {$xl + 0.15}] [expr {$strip_y + 0.6}]
+
+# ---- reader outputs down to the drivers ----
+foreach {name pin_x jog_y drop_x} [list TRIGU 49.42 107.0 [expr {$mid_x - 0.9}] \
+                                         TRIGL 51.42 106.0 [expr {$mid_x + 0.9}]] {
+    set x [expr {$trig_x + $pin_x}]
+    rect m3 [expr {$x - 0.4}] [expr {$jog_y - 0.3}] [expr {$x + 0.4}] [expr {$strip_y + 0.2}]
+    v3 $x $jog_y
+    rect m4 [expr {min($x, $drop_x) - 0.2}] [expr {$jog_y - 0.2}] [expr {max($x, $drop_x) + 0.2}] [expr {$jog_y + 0.2}]
+    rect m4 [expr {$drop_x - 0.2}] 70.7 [expr {$drop_x + 0.2}] [expr {$jog_y + 0.2}]
+    v3 $drop_x 71.0
+    set track_x [expr {$drop_x + ($drop_x < $mid_x ? -0.6 : 0.6)}]
+    rect m3 [expr {min($drop_x, $track_x) - 0.3}] 70.7 [expr {max($drop_x, $track_x) + 0.3}] 71.3
+    v2 $track_x 71.0
+}
+
+# ---- VDD33 on metal5 over the strip ----
+rect m5 134.0 [expr {$ring_y2 + 1.0}] 229.0 $top_y
+rect m5 [expr {$restore_x - 4.0}] [expr {$top_y - 8.5}] [expr {$lift_x + 130.92}] $top_y
+kit via4_draw [expr {$lift_x + 16.0}] [expr {$strip_y + 79.5}] [expr {$lift_x + 113.5}] [expr {$strip_y + 81.4}]
+set x [expr {$trig_x + 40.895}]
+rect m3 [expr {$x - 1.2}] 139.0 [expr {$x + 1.2}] [expr {$strip_y + 0.2}]
+rect m4 [expr {$x - 1.2}] 139.0 [expr {$x + 1.2}] 141.4
+kit via3_draw [expr {$x - 1.0}] 139.2 [expr {$x + 1.0}] 141.2
+kit via4_draw [expr {$x - 1.0}] 139.2 [expr {$x + 1.0}] 141.2
+rect m5 [expr {$restore_x - 4.0}] [expr {$strip_y + 15.5}] [expr {$restore_x - 1.0}] $top_y
+rect m3 [expr {$restore_x - 4.0}] [expr {$strip_y + 15.8}] [expr {$restore_x + 0.6}] [expr {$strip_y + 18.2}]
+rect m4 [expr {$restore_x - 4.0}] [expr {$strip_y + 15.8}] [expr {$restore_x - 1.0}] [expr {$strip_y + 18.2}]
+kit via3_draw [expr {$restore_x - 3.8}] [expr {$strip_y + 16.0}] [expr {$restore_x - 1.2}] [expr {$strip_y + 18.0}]
+kit via4_draw [expr {$restore_x - 3.8}] [expr {$strip_y + 16.0}] [expr {$restore_x - 1.2}] [expr {$strip_y + 18.0}]
+
+# ==========================================================================
 # Ports
 # ==========================================================================
 
@@ -700,10 +695,6 @@ pin LOWER m3 [expr {$mid_x + 15.0}] $lower_y
 # Straps are counted in squares across the bus, from the feed edge to the
 # centre of the contacted half of the clamp units. Layers in parallel are
 # listed, not merged.
-
-proc figure {name value} {
-    puts [format "%-30s = %s" $name $value]
-}
 
 set bus_w [expr {$bus_x2 - $bus_x1}]
 figure strap_vdd33_feed_met5_sq [format %.3f [expr {($ring_y2 + 1.0 - [lindex $vdd33_y 1]) / (229.0 - 134.0)}]]

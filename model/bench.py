@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks  # noqa: E402
 from model.cloak_model import (ClampCurve, Leakage, ModelError, bias_error, fit_leakage,  # noqa: E402
-                               noise_threshold, on_time, peak_rail, pulse_source, ramp_boundary)
+                               noise_worst, on_time, peak_rail, pulse_source, ramp_boundary)
 from model.fit import (charge_capacitance, coupling_share, fall_time, fit_turn_on,  # noqa: E402
                        rc_constant, upper_share)
 
@@ -44,22 +44,29 @@ def fit_corner(bench):
              hold_per_vns=turn_on.hold * 1e-9, pulse_fit_worst_v=fit_worst, split_upper=split)
 
     # ---- detector ----
-    halves, shares, resistance = blocks.detector_dc(bench)
+    rails, upper_shares, lower_shares, resistance = blocks.detector_dc(bench)
     time, v = blocks.edge(bench)
-    upper = (v[bench.rc_upper] - v["xdut.vmid"]) / (v["xdut.vdd33c"] - v["xdut.vmid"])
-    lower = v[bench.rc_lower] / v["xdut.vmid"]
-    # RC from the clamped part of the event only, before either half lets go
-    rc = min(rc_constant(time, upper, blocks.EDGE, high=0.3), rc_constant(time, lower, blocks.EDGE, high=0.3))
-    clamped = float(np.interp(2 * blocks.EDGE, time, v["xdut.vdd33c"] - v["xdut.vmid"]))
-    threshold = float(np.interp(clamped, halves, shares))
-    measured_on = min(fall_time(time, v["xdut.gt"] - v["xdut.vmid"], 20e-9),
-                      fall_time(time, v["xdut.gb"], 20e-9))
-    # At half drive the half supply is midway between clamped and open.
-    release = 0.5 * (clamped + blocks.EDGE_VOLTS / 2)
-    model_on = on_time(rc, threshold, blocks.EDGE, clamped, release)
+    rail = v["xdut.vdd33c"]
+    timer = v[bench.timer] / rail
+    # The clamped rail, and T where the NMOS floor has pulled it up, just
+    # after the edge
+    settle = 2 * blocks.EDGE
+    clamped = float(np.interp(settle, time, rail))
+    start = float(np.interp(settle, time, v[bench.timer]))
+    # RC from the clamped part of the event only, once the floor has let go
+    # of T and before either reader lets go
+    first = min(np.interp(clamped, rails, upper_shares), np.interp(clamped, rails, lower_shares))
+    rc = rc_constant(time, timer, 10 * blocks.EDGE, high=first)
+    measured_on = min(fall_time(time, v["xdut.gt"] - v["xdut.vmid"], settle),
+                      fall_time(time, v["xdut.gb"], settle))
+    # At half drive the rail is midway between clamped and open.
+    release = 0.5 * (clamped + blocks.EDGE_VOLTS)
+    threshold = float(np.interp(release, rails, upper_shares))
+    model_on = on_time(rc, threshold, settle, clamped, release, start)
     p.update(rc_us=rc * 1e6, r_kohm=resistance * 1e-3, c_pf=rc / resistance * 1e12,
-             clamped_half_v=clamped, threshold_share=threshold, ontime_model_ns=model_on * 1e9,
-             ontime_transistor_ns=measured_on * 1e9,
+             clamped_rail_v=clamped, timer_start_v=start, threshold_share=threshold,
+             threshold_lower_share=float(np.interp(release, rails, lower_shares)),
+             ontime_model_ns=model_on * 1e9, ontime_transistor_ns=measured_on * 1e9,
              ontime_error_pct=100 * (model_on - measured_on) / measured_on)
 
     # ---- leakage and centre node ----
@@ -81,15 +88,19 @@ def fit_corner(bench):
     p.update(bias_model_mv=worst_model * 1e3, bias_transistor_mv=worst_transistor * 1e3)
 
     # ---- rail noise and power-up ----
-    settled_half = float(np.interp(1.65, halves, shares))
-    p["noise_fire_10ns_v"] = noise_threshold(10e-9, rc, settled_half, 1.65, max(split, 1 - split))
-    share_at = lambda half: np.interp(half, halves, shares)  # noqa: E731
-    boundary = ramp_boundary(clamp, rc, share_at, 3.63, split=split)
+    # A settled 3.3 V rail with VMID at half, whose edges divide by the
+    # capacitors (split)
+    upper_at, lower_at = (np.interp(3.3, rails, shares) for shares in (upper_shares, lower_shares))
+    p["noise_fire_10ns_v"] = noise_worst(10e-9, rc, upper_at, lower_at, 3.3, split)
+    thresholds = (lambda pin: np.interp(pin, rails, upper_shares),
+                  lambda pin: np.interp(pin, rails, lower_shares))
+    boundary = ramp_boundary(clamp, rc, thresholds, 3.63, split=split)
     p["ramp_boundary_us"] = boundary * 1e6 if boundary else 0.0
 
     model = {"clamp": {"volts": volts.tolist(), "drives": drives.tolist(), "currents": currents.tolist()},
              "turn_on": turn_on.__dict__, "rc": rc, "resistance": resistance, "split": split,
-             "threshold": {"halves": halves.tolist(), "shares": shares.tolist()},
+             "threshold": {"rails": rails.tolist(), "upper": upper_shares.tolist(),
+                           "lower": lower_shares.tolist()},
              "leakage": leakage.__dict__, "standby": standby}
     return clamp, turn_on, p, model
 

@@ -20,7 +20,7 @@ PULSES = {"pulse_low": 250.0, "pulse_high": 1000.0}
 PULSE_R = 500.0
 PULSE_RISE = 5e-9
 PULSE_WIDTH = 60e-9
-DETECTOR_HALVES = [0.6, 0.9, 1.2, 1.65, 2.0, 2.5]
+DETECTOR_RAILS = [1.2, 1.8, 2.4, 3.3, 4.0, 5.0]
 EDGE = 10e-9
 EDGE_VOLTS = 5.0
 STANDBY = [(27, 2.97), (27, 3.63), (85, 2.97), (85, 3.63), (27, 3.3), (85, 3.3)]
@@ -38,7 +38,7 @@ class Bench:
             if not path.is_file():
                 raise ModelError(f"{path}: no such file")
         self.text = self.netlist.read_text()
-        self.rc_upper, self.rc_lower = detector_nodes(self.text)
+        self.timer, self.timer_half = timer_nodes(self.text)
 
     def deck(self, title, body, control, temp=None):
         lines = [f"Cloak-Rail model: {title}",
@@ -86,26 +86,51 @@ class Bench:
             raise ModelError(str(error))
 
 
-def detector_nodes(netlist):
-    """RC nodes of the two detectors as the run's netlist names them: the
-    schematic keeps cr_detector, the extraction flattens it into cr_core."""
-    if re.search(r"^\.subckt\s+cr_detector\b", netlist, re.IGNORECASE | re.MULTILINE):
-        return "xdut.xcore.xdetu.rc", "xdut.xcore.xdetl.rc"
-    core = re.search(r"^\.subckt\s+cr_core\b(.*?)^\.ends", netlist, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+def timer_nodes(netlist):
+    """Timer node T and its half tap TH as the run's netlist names them. The
+    schematic keeps cr_trigger as an instance of cr_core: T is its inner node
+    and TH the net its instance line ties to the TH port. The extraction
+    flattens the core: T is the far end of the res_high_po from VDD33 whose
+    MIMs go to a node that is no rail (TH), and so it is told from the
+    restore cell's timer, whose MIMs go to VMID."""
+    flags = re.IGNORECASE | re.MULTILINE | re.DOTALL
+    core = re.search(r"^\.subckt\s+cr_core\b(.*?)^\.ends", netlist, flags)
     if not core:
         raise ModelError("netlist: no cr_core subcircuit")
-    found = {}
+    trigger = re.search(r"^\.subckt\s+cr_trigger\s+([^\n]*)$", netlist, re.IGNORECASE | re.MULTILINE)
+    if trigger:
+        ports = [port.upper() for port in trigger.group(1).split() if "=" not in port]
+        if "TH" not in ports:
+            raise ModelError(f"netlist: cr_trigger has no TH port ({ports})")
+        for line in core.group(1).splitlines():
+            fields = [field for field in line.split() if "=" not in field]
+            if len(fields) == len(ports) + 2 and fields[0][:1].upper() == "X" and fields[-1].lower() == "cr_trigger":
+                nodes = dict(zip(ports, fields[1:-1]))
+                return f"xdut.xcore.{fields[0].lower()}.t", f"xdut.xcore.{nodes['TH'].lower()}"
+        raise ModelError("netlist: cr_trigger is defined but cr_core has no instance of it")
+    rails = {"VDD33", "VMID", "VSS"}
+    far_ends, mims = [], []
     for line in core.group(1).splitlines():
         fields = line.split()
         if len(fields) >= 5 and "res_high_po" in fields[4].lower():
-            ends = [node for node in fields[1:3]]
-            rails = {node.upper() for node in ends} & {"VDD33", "VMID"}
-            others = [node for node in ends if node.upper() not in ("VDD33", "VMID", "VSS")]
-            if len(rails) == 1 and len(others) == 1:
-                found.setdefault(rails.pop(), []).append(others[0])
-    if len(found.get("VDD33", [])) != 1 or len(found.get("VMID", [])) != 1:
-        raise ModelError(f"netlist: detector resistors not found in cr_core ({found})")
-    return f"xdut.xcore.{found['VDD33'][0].lower()}", f"xdut.xcore.{found['VMID'][0].lower()}"
+            ends = fields[1:3]
+            if sum(node.upper() == "VDD33" for node in ends) == 1:
+                other = [node for node in ends if node.upper() != "VDD33"][0]
+                if other.upper() not in rails:
+                    far_ends.append(other)
+        elif len(fields) >= 4 and "cap_mim" in fields[3].lower():
+            mims.append(fields[1:3])
+    found = []
+    for node in dict.fromkeys(far_ends):
+        taps = {b if a == node else a for a, b in mims if node in (a, b)} - {node}
+        taps = [tap for tap in taps if tap.upper() not in rails]
+        if len(taps) == 1:
+            found.append((node, taps[0]))
+    if len(found) != 1:
+        raise ModelError(f"netlist: the timer resistor from VDD33 onto a MIM-tapped node is not found in cr_core "
+                         f"(candidates {far_ends}, with a tap {found})")
+    node, tap = found[0]
+    return f"xdut.xcore.{node.lower()}", f"xdut.xcore.{tap.lower()}"
 
 
 # ==========================================================================
@@ -162,55 +187,73 @@ def pulses(bench):
 
 
 # ==========================================================================
-# Detector: on-time edge and threshold sweep
+# Detector: on-time edge and reader threshold sweep
 # ==========================================================================
 
 def edge(bench):
-    """A stiff 5 V edge, as the on-time row uses, with both RC nodes saved."""
+    """A stiff 5 V edge, as the on-time row uses, with the timer node, its
+    half tap and both readers' outputs saved."""
     body = [f"VEDGE  src 0 pwl(0 0 {EDGE:g} {EDGE_VOLTS:g})",
             "RSRC   src vdd33 0.1",
             "CVDD18 vdd18 0 1n",
             "CTEST  test  0 1p",
             "XDUT   vdd33 0 vdd18 test cloak_rail",
             f".save v(xdut.vdd33c) v(xdut.vmid) v(xdut.gt) v(xdut.gb) v(xdut.xcore.trigu) v(xdut.xcore.trigl) "
-            f"v({bench.rc_upper}) v({bench.rc_lower})"]
-    control = ["tran 1n 4u 0 5n", "write edge.raw"]
+            f"v({bench.timer}) v({bench.timer_half})"]
+    control = ["tran 1n 12u 0 5n", "write edge.raw"]
     bench.run("edge", bench.deck("stiff 5 V edge", body, control))
     return bench.read("edge.raw")
 
 
+def crossing_share(sweep, output, supply):
+    """Swept value, as a share of the supply, at which a reader's output,
+    itself a share of its half supply, first falls through one half."""
+    below = np.nonzero(output < 0.5)[0]
+    if below.size == 0 or below[0] == 0:
+        return None
+    k = below[0]
+    return float(np.interp(0.5, [output[k], output[k - 1]], [sweep[k], sweep[k - 1]]) / supply[k])
+
+
 def detector_dc(bench):
-    """Upper detector with its half held at h and its RC node swept: the
-    inverter threshold at each h, and R from the RC node's current at 0.
-    The upper clamp gate is held on VMID, so no clamp current drops the
-    half supply across the rail bus."""
-    body = [".param half=1",
-            "VPIN  vdd33 0 {2*half}",
-            "VMID  xdut.vmid 0 {half}",
+    """Rail held at each level of DETECTOR_RAILS, VMID at half and the timer
+    node T swept from VSS to the rail: the share of the rail at which each
+    reader lets its output fall, and R from the current into T held at VMID,
+    where the NMOS floor is off. TH follows T at half through its diode
+    stack, as the MIM divider holds it in an event. Both clamp gates are held
+    at their low rails, so no clamp current drops the rail across the bus."""
+    body = [".param rail=3.3",
+            "VPIN  vdd33 0 {rail}",
+            "VMID  xdut.vmid 0 {rail/2}",
             "VGT   xdut.gt xdut.vmid 0",
+            "VGB   xdut.gb xdut.vssc 0",
             "RTEST test  0 1k",
             "R18   vdd18 0 1meg",
             "XDUT  vdd33 0 vdd18 test cloak_rail",
-            f"VRC   {bench.rc_upper} xdut.vmid 0"]
+            f"VT    {bench.timer} 0 0"]
     control = []
-    for k, half in enumerate(DETECTOR_HALVES):
-        control += [f"alterparam half={half}", "reset", f"dc vrc 0 {half} {half / 200:g}",
-                    f"write detector_{k}.raw v(xdut.xcore.trigu) v(xdut.vmid) v(xdut.vdd33c) i(vrc)"]
-    bench.run("detector_dc", bench.deck("detector threshold and resistor", body, control))
-    shares, resistances = [], []
-    for k, half in enumerate(DETECTOR_HALVES):
+    for k, rail in enumerate(DETECTOR_RAILS):
+        control += [f"alterparam rail={rail}", "reset", f"dc vt 0 {rail} {rail / 250:g}",
+                    f"write detector_{k}.raw v(xdut.xcore.trigu) v(xdut.xcore.trigl) v(xdut.vmid) v(xdut.vdd33c) "
+                    f"v(xdut.vssc) i(vt)"]
+    bench.run("detector_dc", bench.deck("reader thresholds and timer resistor", body, control))
+    upper, lower, resistances = [], [], []
+    for k, rail in enumerate(DETECTOR_RAILS):
         sweep, vectors = bench.read(f"detector_{k}.raw", "DC transfer", "v-sweep")
-        supply = vectors["xdut.vdd33c"] - vectors["xdut.vmid"]
-        trig = (vectors["xdut.xcore.trigu"] - vectors["xdut.vmid"]) / supply
-        below = np.nonzero(trig < 0.5)[0]
-        if below.size == 0 or below[0] == 0:
-            raise ModelError(f"detector: the inverter does not switch at a half supply of {half} V")
-        k1 = below[0]
-        crossing = np.interp(0.5, [trig[k1], trig[k1 - 1]], [sweep[k1], sweep[k1 - 1]])
-        shares.append(crossing / supply[k1])
-        # current into the RC node from VH through R, at the RC node on VL
-        resistances.append(supply[0] / abs(vectors["vrc"][0]))
-    return np.array(DETECTOR_HALVES), np.array(shares), float(np.median(resistances))
+        supply = vectors["xdut.vdd33c"]
+        centre = vectors["xdut.vmid"]
+        trig_u = (vectors["xdut.xcore.trigu"] - centre) / (supply - centre)
+        trig_l = (vectors["xdut.xcore.trigl"] - vectors["xdut.vssc"]) / (centre - vectors["xdut.vssc"])
+        shares = (crossing_share(sweep, trig_u, supply), crossing_share(sweep, trig_l, supply))
+        if None in shares:
+            raise ModelError(f"detector: a reader does not switch on a rail of {rail} V "
+                             f"(upper {shares[0]}, lower {shares[1]})")
+        upper.append(shares[0])
+        lower.append(shares[1])
+        # current into T from VDD33 through R, with T held at VMID
+        k1 = int(np.argmin(np.abs(sweep - rail / 2)))
+        resistances.append((supply[k1] - sweep[k1]) / abs(vectors["vt"][k1]))
+    return np.array(DETECTOR_RAILS), np.array(upper), np.array(lower), float(np.median(resistances))
 
 
 # ==========================================================================

@@ -188,59 +188,84 @@ def peak_rail(clamp, turn_on, v_zap, t_end=300e-9):
 
 
 # ==========================================================================
-# Detector
+# Detector: the whole-rail timer and its readers
 # ==========================================================================
+# One timer node T charges from VDD33 through R onto the MIMs T-TH and
+# TH-VSS, which hold TH at T/2 in an event as the diode stack does at DC. The
+# upper reader fires while VDD33 - T exceeds its threshold and the lower while
+# VMID - TH does. Each threshold is held as the share s of the rail at which
+# T lets its reader go: the upper at T = s_u VDD33, the lower, with VMID at
+# half, at T = s_l VDD33.
 
-def on_time(rc, threshold, edge=0.0, v_clamped=1.0, v_release=None):
+def on_time(rc, threshold, t_start=0.0, v_clamped=1.0, v_release=None, start=0.0):
     """Time from the start of a rail edge until the clamp drive has halved.
-    The RC node charges towards the clamped half supply v_clamped, and the
-    first inverter lets go at its threshold share of the half supply at that
-    moment, which lies between the clamped and the open value (v_release).
-    A linear edge delays the exponential by half its length."""
+    The NMOS floor holds T up at start until t_start, just after the edge,
+    and from there T charges through R towards the clamped rail v_clamped.
+    The upper reader lets go when T reaches its threshold share of the rail
+    at that moment, which lies between the clamped and the open value
+    (v_release)."""
     v_release = v_clamped if v_release is None else v_release
-    if rc <= 0 or not 0 < threshold < 1 or not 0 < threshold * v_release < v_clamped:
-        raise ModelError(f"on-time: RC {rc:g} s, threshold share {threshold:g}, "
-                         f"half supplies {v_clamped:g} and {v_release:g} V out of range")
-    return rc * np.log(v_clamped / (v_clamped - threshold * v_release)) + edge / 2
+    if rc <= 0 or not 0 < threshold < 1 or not 0 <= start < threshold * v_release < v_clamped:
+        raise ModelError(f"on-time: RC {rc:g} s, threshold share {threshold:g}, start {start:g} V, "
+                         f"rails {v_clamped:g} and {v_release:g} V out of range")
+    return rc * np.log((v_clamped - start) / (v_clamped - threshold * v_release)) + t_start
 
 
 def rc_lag(slope, rc, t):
-    # half supply minus RC node on a linear edge of the given slope, V
+    # rail minus T on a linear edge of the given slope, V
     return slope * rc * (1.0 - np.exp(-t / rc))
 
 
-def noise_threshold(rise, rc, threshold, v_half, split=0.5):
+def lower_lead(split):
+    """Share of a rail excursion by which VMID - TH runs ahead of half the
+    timer's lag: VMID takes 1 - split of the excursion and TH half of T's."""
+    return 1.0 - 2.0 * split
+
+
+def noise_threshold(rise, rc, threshold, v_rail, lead=0.0):
     """Smallest rail excursion, with a linear edge of the given rise time on a
-    settled rail, that takes the RC node of a half past its inverter's
-    threshold. The half sees split times the excursion, and its RC node
-    starts at its supply v_half and falls behind by the lag. The inverter
-    compares the node with the raised supply, so at the end of the edge it
-    fires when lag > (1 - threshold)(v_half + split excursion). Infinite
-    where the lag can never catch up."""
-    if rc <= 0 or not 0 < threshold < 1 or v_half <= 0 or not 0 < split < 1:
-        raise ModelError(f"noise threshold: RC {rc:g} s, share {threshold:g}, half {v_half:g} V, split {split:g}")
+    rail settled at v_rail, that takes a reader past its threshold. T starts
+    at the rail and falls behind by the lag, and the reader compares it with
+    the raised rail, so at the end of the edge it fires when
+    lag + lead excursion > (1 - threshold)(v_rail + excursion): lead 0 for the
+    upper reader, lower_lead(split) for the lower. Infinite where the lag can
+    never catch up."""
+    if rc <= 0 or rise <= 0 or not 0 < threshold < 1 or v_rail <= 0 or not -1 < lead < 1:
+        raise ModelError(f"noise threshold: RC {rc:g} s, rise {rise:g} s, share {threshold:g}, rail {v_rail:g} V, "
+                         f"lead {lead:g}")
     lag_share = rc / rise * (1.0 - np.exp(-rise / rc))
-    surplus = lag_share - (1.0 - threshold)
+    surplus = lag_share + lead - (1.0 - threshold)
     if surplus <= 0:
         return float("inf")
-    return (1.0 - threshold) * v_half / (split * surplus)
+    return (1.0 - threshold) * v_rail / surplus
 
 
-def ramp_clamp_current(clamp, rc, threshold, v_final, rise, split=0.5, points=2000):
-    """Peak clamp current during a power-up ramp 0 to v_final. The upper
-    half takes split of the rail and the lower the rest. A half whose RC
-    node lags past the threshold share of its supply turns its gate fully
-    on, the other half then takes the whole rail and follows, and the pin
-    carries the clamp's current at that voltage. The threshold share is a
-    number or a function of the half supply."""
+def noise_worst(rise, rc, upper, lower, v_rail, split=0.5):
+    """Excursion that fires the first of the two readers: the smaller of the
+    upper reader's and the lower's, with their threshold shares at v_rail."""
+    return min(noise_threshold(rise, rc, upper, v_rail),
+               noise_threshold(rise, rc, lower, v_rail, lower_lead(split)))
+
+
+def ramp_clamp_current(clamp, rc, thresholds, v_final, rise, split=0.5, points=2000):
+    """Peak clamp current during a power-up ramp 0 to v_final. T lags the
+    rail by rc_lag, and VMID takes 1 - split of it. The upper reader fires
+    when lag > (1 - s_u) rail, the lower when
+    lag + lower_lead(split) rail > (1 - s_l) rail. A fired half turns its
+    gate fully on, the other half then takes the whole rail and follows, and
+    the pin carries the clamp's current at that voltage. thresholds holds
+    (s_u, s_l), each a number or a function of the rail. The NMOS floor
+    (T at least VMID less a threshold) caps the lag above the shares that
+    fire, so it is left out."""
+    if len(thresholds) != 2:
+        raise ModelError(f"ramp: two threshold shares (upper, lower) needed, got {thresholds}")
     t = np.linspace(0.0, rise, points)
     pin = v_final * t / rise
+    lag = rc_lag(v_final / rise, rc, t)
     fired = np.zeros(points, dtype=bool)
-    for share_of_rail in (split, 1.0 - split):
-        v_half = share_of_rail * pin
-        share = threshold(v_half) if callable(threshold) else threshold
-        lag = rc_lag(share_of_rail * v_final / rise, rc, t)
-        fired |= lag > (1.0 - share) * v_half
+    for threshold, lead in zip(thresholds, (0.0, lower_lead(split))):
+        share = threshold(pin) if callable(threshold) else threshold
+        fired |= lag + lead * pin > (1.0 - share) * pin
     if not np.any(fired):
         return 0.0, 0.0
     current = np.where(fired, clamp.current(pin, 1.0), 0.0)
@@ -248,11 +273,11 @@ def ramp_clamp_current(clamp, rc, threshold, v_final, rise, split=0.5, points=20
     return float(current[k]), float(pin[k])
 
 
-def ramp_boundary(clamp, rc, threshold, v_final, limit=100e-6, split=0.5, shortest=1e-6, longest=10e-3):
+def ramp_boundary(clamp, rc, thresholds, v_final, limit=100e-6, split=0.5, shortest=1e-6, longest=10e-3):
     """Longest power-up ramp whose clamp current reaches the limit, by
     bisection in log time. None if even the shortest ramp stays below it."""
     def over(rise):
-        return ramp_clamp_current(clamp, rc, threshold, v_final, rise, split)[0] >= limit
+        return ramp_clamp_current(clamp, rc, thresholds, v_final, rise, split)[0] >= limit
 
     if not over(shortest):
         return None

@@ -14,8 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks  # noqa: E402
 from model.bench import fit_corner  # noqa: E402
-from model.cloak_model import (ModelError, noise_threshold, peak_rail, ramp_boundary,  # noqa: E402
-                               ramp_clamp_current)
+from model.cloak_model import ModelError, noise_worst, peak_rail, ramp_boundary, ramp_clamp_current  # noqa: E402
 
 V_FINAL = 3.63
 LIMIT = 100e-6
@@ -88,23 +87,23 @@ def main():
         bench = blocks.Bench(folder, header, netlist)
         clamp, turn_on, figures, model = fit_corner(bench)
         model["figures"] = figures
-        halves = np.array(model["threshold"]["halves"])
-        shares = np.array(model["threshold"]["shares"])
+        rails = np.array(model["threshold"]["rails"])
+        upper = np.array(model["threshold"]["upper"])
+        lower = np.array(model["threshold"]["lower"])
         rc, split = model["rc"], model["split"]
-
-        def share_at(half):
-            return np.interp(half, halves, shares)
+        # each reader's threshold share as a function of the rail
+        thresholds = (lambda pin: np.interp(pin, rails, upper), lambda pin: np.interp(pin, rails, lower))
 
         # ---- power-up ramps ----
-        currents = [ramp_clamp_current(clamp, rc, share_at, V_FINAL, rise, split) for rise in RAMPS]
-        boundary = ramp_boundary(clamp, rc, share_at, V_FINAL, LIMIT, split)
+        currents = [ramp_clamp_current(clamp, rc, thresholds, V_FINAL, rise, split) for rise in RAMPS]
+        boundary = ramp_boundary(clamp, rc, thresholds, V_FINAL, LIMIT, split)
         record["ramp"] = {"rise_s": RAMPS.tolist(), "model_a": [c for c, _ in currents],
                           "model_boundary_s": boundary, "model_split": split}
         checks = []
         if boundary:
             for factor in (0.5, 2.0):
                 rise = boundary * factor
-                model_current = ramp_clamp_current(clamp, rc, share_at, V_FINAL, rise, split)[0]
+                model_current = ramp_clamp_current(clamp, rc, thresholds, V_FINAL, rise, split)[0]
                 check = {"rise_s": rise, "model_a": model_current}
                 try:
                     current, upper, pin, stopped = ramp_run(bench, rise, f"{factor:g}")
@@ -117,12 +116,12 @@ def main():
 
         # ---- rail noise on a settled 3.3 V rail ----
         # The stacks settle VMID at half, and an edge divides by the capacitors.
-        settled, worse = share_at(1.65), max(split, 1.0 - split)
-        excursions = [noise_threshold(rise, rc, settled, 1.65, worse) for rise in RISES]
+        settled = (np.interp(3.3, rails, upper), np.interp(3.3, rails, lower))
+        excursions = [noise_worst(rise, rc, *settled, 3.3, split) for rise in RISES]
         record["noise"] = {"rise_s": RISES.tolist(), "checks": [],
                            "model_excursion_v": [e if np.isfinite(e) else None for e in excursions]}
         for rise in NOISE_CHECKS:
-            edge = noise_threshold(rise, rc, settled, 1.65, worse)
+            edge = noise_worst(rise, rc, *settled, 3.3, split)
             if not np.isfinite(edge):
                 continue
             for factor in (0.8, 1.25):

@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
 from model.cloak_model import (ClampCurve, Leakage, ModelError, TurnOn, bias_error, discharge,  # noqa: E402
-                               fit_leakage, hbm_source, noise_threshold, on_time, peak_rail,
-                               pulse_source, ramp_boundary, ramp_clamp_current)
+                               fit_leakage, hbm_source, lower_lead, noise_threshold, noise_worst, on_time,
+                               peak_rail, pulse_source, ramp_boundary, ramp_clamp_current)
 from model.fit import (charge_capacitance, coupling_share, fall_time, fit_turn_on, rc_constant,  # noqa: E402
                        upper_share)
 
@@ -138,53 +138,127 @@ def test_current_beyond_sweep_fails():
 
 
 # ==========================================================================
-# Detector
+# Detector: timer and readers
 # ==========================================================================
 
-def test_rc_on_time():
+def test_timer_on_time():
     assert on_time(2e-6, 0.5) == pytest.approx(2e-6 * math.log(2), rel=1e-9)
-    assert on_time(2e-6, 0.5, edge=10e-9) == pytest.approx(2e-6 * math.log(2) + 5e-9, rel=1e-9)
-    # threshold of the open supply, reached from the clamped one
-    assert on_time(1e-6, 0.4, 0.0, 2.0, 2.5) == pytest.approx(1e-6 * math.log(2.0), rel=1e-9)
+    # T held at 1 V by the floor until 20 ns, then charging towards 4 V
+    # until it reaches 0.5 of 4 V
+    assert on_time(2e-6, 0.5, 20e-9, 4.0, 4.0, 1.0) == pytest.approx(2e-6 * math.log(1.5) + 20e-9, rel=1e-9)
+    # threshold share of the open rail, reached from the clamped one
+    assert on_time(1e-6, 0.4, 0.0, 4.0, 5.0, 0.0) == pytest.approx(1e-6 * math.log(2.0), rel=1e-9)
 
 
-@pytest.mark.parametrize("rc, threshold", [(0.0, 0.5), (1e-6, 1.2), (1e-6, -0.1)])
-def test_on_time_out_of_range_fails(rc, threshold):
+@pytest.mark.parametrize("rc, threshold, v_release, start", [
+    (0.0, 0.5, 1.0, 0.0),     # no time constant
+    (1e-6, 1.2, 1.0, 0.0),    # share above the rail
+    (1e-6, -0.1, 1.0, 0.0),   # negative share
+    (1e-6, 0.5, 1.0, 0.6),    # T starts above the threshold
+    (1e-6, 0.9, 1.5, 0.0),    # threshold beyond the clamped rail, never reached
+])
+def test_on_time_out_of_range_fails(rc, threshold, v_release, start):
     with pytest.raises(ModelError):
-        on_time(rc, threshold)
+        on_time(rc, threshold, 0.0, 1.0, v_release, start)
 
 
-def test_noise_threshold_limits():
-    rc, share, half = 2e-6, 0.4, 1.65
-    # A step: the node stays at 1.65 V while the half rises by 0.5 dV, and
-    # the inverter fires once 1.65 falls under 0.4 of the raised half.
-    step = noise_threshold(1e-12, rc, share, half, 0.5)
-    assert step == pytest.approx(0.6 * half / (0.5 * 0.4), rel=1e-3)
-    assert share * (half + 0.5 * step) == pytest.approx(half, rel=1e-3)
+def test_noise_threshold_of_a_step():
+    rc, share, rail = 2e-6, 0.75, 3.3
+    # A step: T stays at 3.3 V while the rail rises, and the upper reader
+    # fires once 3.3 V falls under 0.75 of the raised rail.
+    step = noise_threshold(1e-12, rc, share, rail)
+    assert step == pytest.approx(0.25 * rail / 0.75, rel=1e-3)
+    assert share * (rail + step) == pytest.approx(rail, rel=1e-3)
     # a ramp slower than the margin allows never fires
-    assert noise_threshold(1e-3, rc, share, half, 0.5) == float("inf")
-    # the half that takes more of the edge fires first
-    assert noise_threshold(10e-9, rc, share, half, 0.6) < noise_threshold(10e-9, rc, share, half, 0.4)
+    assert noise_threshold(1e-3, rc, share, rail) == float("inf")
+
+
+def test_lower_reader_lead_follows_the_split():
+    assert lower_lead(0.5) == 0.0
+    # VMID takes 0.6 of a step while TH stays: VMID - TH grows by 0.6 dV,
+    # which is half the lag (0.5 dV) and a lead of 0.2 dV over two.
+    assert lower_lead(0.4) == pytest.approx(0.2)
+    rc, share, rail = 2e-6, 0.55, 3.3
+    step = noise_threshold(1e-12, rc, share, rail, lower_lead(0.4))
+    assert 0.6 * step == pytest.approx((1 - share) * (rail + step) / 2, rel=1e-3)
+    # the lower half fires first when VMID takes more of the edge
+    assert (noise_threshold(10e-9, rc, share, rail, lower_lead(0.4))
+            < noise_threshold(10e-9, rc, share, rail, lower_lead(0.6)))
+
+
+@pytest.mark.parametrize("shares", [(0.75, 0.55), (0.55, 0.75)])
+def test_noise_worst_picks_the_first_reader_in_both_orders(shares):
+    rc, rail = 2e-6, 3.3
+    worst = noise_worst(10e-9, rc, *shares, rail)
+    # with VMID at half, the reader with the larger share has the smaller margin
+    assert worst == pytest.approx(noise_threshold(10e-9, rc, 0.75, rail), rel=1e-12)
+    assert worst < noise_threshold(10e-9, rc, 0.55, rail)
+
+
+def test_noise_threshold_out_of_range_fails():
+    with pytest.raises(ModelError):
+        noise_threshold(10e-9, 2e-6, 1.5, 3.3)
+    with pytest.raises(ModelError):
+        noise_threshold(0.0, 2e-6, 0.75, 3.3)
+
+
+SHARES = (0.75, 0.55)
 
 
 def test_ramp_current_falls_with_slower_ramps_and_boundary_lies_between():
     clamp = mos_clamp()
-    fast = ramp_clamp_current(clamp, 2e-6, 0.4, 3.63, 1e-6)[0]
-    slow = ramp_clamp_current(clamp, 2e-6, 0.4, 3.63, 1e-3)[0]
+    fast = ramp_clamp_current(clamp, 2e-6, SHARES, 3.63, 1e-6)[0]
+    slow = ramp_clamp_current(clamp, 2e-6, SHARES, 3.63, 1e-3)[0]
     assert fast > 100e-6 > slow
-    boundary = ramp_boundary(clamp, 2e-6, 0.4, 3.63)
+    boundary = ramp_boundary(clamp, 2e-6, SHARES, 3.63)
     assert 1e-6 < boundary < 1e-3
-    assert ramp_clamp_current(clamp, 2e-6, 0.4, 3.63, boundary * 0.9)[0] >= 100e-6
-    assert ramp_clamp_current(clamp, 2e-6, 0.4, 3.63, boundary * 1.1)[0] < 100e-6
+    assert ramp_clamp_current(clamp, 2e-6, SHARES, 3.63, boundary * 0.9)[0] >= 100e-6
+    assert ramp_clamp_current(clamp, 2e-6, SHARES, 3.63, boundary * 1.1)[0] < 100e-6
 
 
-def test_ramp_split_worst_half_in_both_orders():
+def test_ramp_fires_at_the_known_lag():
+    # A reader with share 0.75 on a ramp of 3.63 V in 10 us, RC 2 us, fires
+    # while the lag stays above a quarter of the rail, up to
+    # rc(1 - exp(-t/rc)) = t/4; the lower reader with share 0.01 never fires.
     clamp = mos_clamp()
-    upper_heavy = ramp_clamp_current(clamp, 2e-6, 0.4, 3.63, 20e-6, split=0.6)
-    lower_heavy = ramp_clamp_current(clamp, 2e-6, 0.4, 3.63, 20e-6, split=0.4)
-    even = ramp_clamp_current(clamp, 2e-6, 0.4, 3.63, 20e-6, split=0.5)
-    assert upper_heavy == lower_heavy
-    assert upper_heavy[0] >= even[0]
+    rc, rise = 2e-6, 10e-6
+    t = np.linspace(1e-9, rise, 200001)
+    fire = t[np.nonzero(rc * (1 - np.exp(-t / rc)) <= t / 4)[0][0]]
+    current, pin = ramp_clamp_current(clamp, rc, (0.75, 0.01), 3.63, rise, points=20001)
+    # the clamp current rises with the pin, so the peak is at the last fired point
+    assert pin == pytest.approx(3.63 * fire / rise, abs=2e-3)
+    assert current == pytest.approx(float(clamp.current(pin, 1.0)), rel=1e-9)
+
+
+@pytest.mark.parametrize("split", [0.4, 0.6])
+def test_ramp_worst_reader_in_both_orders(split):
+    clamp = mos_clamp()
+    # With VMID at half the two readers are alike, so the order of the
+    # shares does not matter, and the larger share sets the current.
+    even = ramp_clamp_current(clamp, 2e-6, SHARES, 3.63, 20e-6)
+    assert ramp_clamp_current(clamp, 2e-6, SHARES[::-1], 3.63, 20e-6) == even
+    assert ramp_clamp_current(clamp, 2e-6, (0.75, 0.75), 3.63, 20e-6) == even
+    # VMID off half leads the lower reader one way or the other: ahead
+    # (split 0.4) it can only add to what the upper reader alone gives,
+    # behind (split 0.6) the upper reader alone sets the current.
+    lopsided = ramp_clamp_current(clamp, 2e-6, (0.75, 0.75), 3.63, 20e-6, split=split)
+    if split < 0.5:
+        assert lopsided[0] >= even[0]
+    else:
+        assert lopsided == even
+
+
+def test_ramp_threshold_as_function_of_the_rail():
+    clamp = mos_clamp()
+    flat = ramp_clamp_current(clamp, 2e-6, SHARES, 3.63, 20e-6)
+    curve = ramp_clamp_current(clamp, 2e-6, (lambda pin: np.full_like(pin, 0.75), lambda pin: 0.55 + 0 * pin),
+                               3.63, 20e-6)
+    assert curve == flat
+
+
+def test_ramp_without_both_shares_fails():
+    with pytest.raises(ModelError):
+        ramp_clamp_current(mos_clamp(), 2e-6, (0.75,), 3.63, 20e-6)
 
 
 # ==========================================================================
@@ -289,24 +363,66 @@ def test_turn_on_fit_recovers_peak_of_known_model():
 # Simulation output
 # ==========================================================================
 
-EXTRACTED = """.subckt cr_core VDD33 VMID VSS SC GT GB BLKU BLKL UPPER LOWER
-X668 VDD33 xdetu_rc VMID sky130_fd_pr__res_high_po_0p35 l=458.76
-X759 xdetl_rc VMID VSS sky130_fd_pr__res_high_po_0p35 l=458.76
+SCHEMATIC = """.subckt cr_trigger VDD33 VMID VSS TH TRIGU TRIGL
+XR VDD33 t VSS sky130_fd_pr__res_high_po w=0.35 l=917.52
+.ends cr_trigger
+.subckt cr_core VDD33 VMID VSS SC GT GB BLKU BLKL UPPER LOWER
+XTRIG   VDD33  VMID  VSS    thnode  trigu  trigl  cr_trigger
 .ends cr_core
 """
 
+TIMER = """X10 VDD33 t VSS sky130_fd_pr__res_high_po_0p35 l=917.52
+X11 t th sky130_fd_pr__cap_mim_m3_1 l=22.25 w=22.25
+X12 th VSS sky130_fd_pr__cap_mim_m3_1 l=22.25 w=22.25
+"""
+# the restore cell's timer: also a res_high_po from VDD33, but its MIMs go to VMID
+RESTORE = """X20 VDD33 xrest_tu VSS sky130_fd_pr__res_high_po_0p35 l=3879.42
+X21 xrest_tu VMID sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X22 xrest_legu VMID VSS sky130_fd_pr__res_high_po_0p35 l=54
+"""
+CORE = ".subckt cr_core VDD33 VMID VSS SC GT GB BLKU BLKL UPPER LOWER\n{}.ends cr_core\n"
+EXTRACTED = CORE.format(TIMER + RESTORE)
 
-def test_detector_nodes_of_extracted_and_schematic_netlists():
-    assert blocks.detector_nodes(EXTRACTED) == ("xdut.xcore.xdetu_rc", "xdut.xcore.xdetl_rc")
-    schematic = ".subckt cr_detector VH VL TRIG\nXR VH rc VL sky130_fd_pr__res_high_po w=0.35 l=458.76\n.ends\n"
-    assert blocks.detector_nodes(schematic) == ("xdut.xcore.xdetu.rc", "xdut.xcore.xdetl.rc")
+
+def test_timer_nodes_of_schematic_netlist():
+    assert blocks.timer_nodes(SCHEMATIC) == ("xdut.xcore.xtrig.t", "xdut.xcore.thnode")
 
 
-def test_netlist_without_detectors_fails():
+@pytest.mark.parametrize("body", [TIMER + RESTORE, RESTORE + TIMER])
+def test_timer_nodes_of_extracted_netlist_in_both_orders(body):
+    assert blocks.timer_nodes(CORE.format(body)) == ("xdut.xcore.t", "xdut.xcore.th")
+
+
+@pytest.mark.parametrize("netlist", [
+    "* nothing\n",
+    ".subckt cr_core A B\nR1 A B 1k\n.ends cr_core\n",
+    CORE.format(RESTORE),                                               # restore timer alone
+    CORE.format(TIMER + TIMER.replace("t ", "t2 ").replace(" th", " th2")),  # two timers
+    CORE.format(TIMER.replace("X12 th VSS", "X12 th VMID").replace("X11 t th", "X11 t VMID")),  # T onto a rail
+    SCHEMATIC.replace("XTRIG", "* XTRIG"),                              # cell without its instance
+    SCHEMATIC.replace("VSS TH TRIGU", "VSS TX TRIGU"),                  # cell without its TH port
+])
+def test_netlist_without_the_timer_fails(netlist):
     with pytest.raises(ModelError):
-        blocks.detector_nodes(".subckt cr_core A B\nR1 A B 1k\n.ends cr_core\n")
-    with pytest.raises(ModelError):
-        blocks.detector_nodes("* nothing\n")
+        blocks.timer_nodes(netlist)
+
+
+def test_crossing_share_of_a_known_reader():
+    sweep = np.linspace(0.0, 4.0, 401)
+    supply = np.full_like(sweep, 4.0)
+    # the output falls linearly from 1 at 2 V to 0 at 4 V, through half at 3 V
+    output = np.clip((4.0 - sweep) / 2.0, 0.0, 1.0)
+    assert blocks.crossing_share(sweep, output, supply) == pytest.approx(0.75, rel=1e-9)
+    # never falls, or is low from the start: no threshold
+    assert blocks.crossing_share(sweep, np.ones_like(sweep), supply) is None
+    assert blocks.crossing_share(sweep, np.zeros_like(sweep), supply) is None
+
+
+def test_rc_constant_of_timer_starting_above_vss():
+    # T held up by the floor to 0.38 of the rail, then charging with 1.9 us
+    t = np.linspace(0, 5e-6, 5001)
+    share = 1 - 0.62 * np.exp(-np.maximum(t - 20e-9, 0) / 1.9e-6)
+    assert rc_constant(t, share, 100e-9, high=0.6) == pytest.approx(1.9e-6, rel=2e-3)
 
 
 def test_missing_and_garbled_simulation_output_fails(tmp_path):
@@ -317,6 +433,7 @@ def test_missing_and_garbled_simulation_output_fails(tmp_path):
         blocks.Bench(tmp_path, header, netlist)
     netlist.write_text(EXTRACTED)
     bench = blocks.Bench(tmp_path, header, netlist)
+    assert (bench.timer, bench.timer_half) == ("xdut.xcore.t", "xdut.xcore.th")
     with pytest.raises(ModelError):
         bench.read("absent.raw")
     (tmp_path / "garbled.raw").write_text(
