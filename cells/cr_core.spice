@@ -17,6 +17,18 @@ XDRVU   VDD33  VMID  trigu  GT     BLKU   cr_driver  wn3=2     ln3=2
 XDRVL   VMID   VSS   trigl  GB     BLKL   cr_driver  wn3=4     ln3=0.15
 
 XCLAMP  VDD33  GT    VMID   GB     SC     VSS  cr_clamp
+
+* ---- kick of GB from GT ----------------------------------------------------------
+* Through 1 Ohm the rail rises only 1.3 V in 10 ns, too slowly for the lift,
+* and MN_TOP, fired first, pulled VMID to 3.68 V (extracted core, ff -40 C).
+* GT's rise couples onto GB, so the lower half starts with the upper one.
+* In standby GT follows VMID, and a ramp or a 300 mV step moves GB by
+* microvolts to tens of millivolts.
+XKICK1  GT     GB     sky130_fd_pr__cap_mim_m3_1  w=22.25  l=22.25
+XKICK2  GT     GB     sky130_fd_pr__cap_mim_m3_1  w=22.25  l=22.25
+XKICK3  GT     GB     sky130_fd_pr__cap_mim_m3_1  w=22.25  l=22.25
+XKICK4  GT     GB     sky130_fd_pr__cap_mim_m3_1  w=22.25  l=22.25
+
 XLIFT   VDD33  VMID  GB     th     VSS    cr_lift
 XREST   VDD33  VMID  VSS    GT     GB     cr_restore
 

@@ -244,13 +244,12 @@ the benches, and from benches run on the extracted core.
        the zap. Through 1 Ohm no detector fires and the supply takes the
        zap (4.92 V at ff 85 C).
      - high
-     - Not fixed. Four trial circuits are recorded in doc/failures.md
-       sections 19 to 21, and the scheme of the third was reviewed before
-       it was built (section 3 below). It met the peak at every corner,
-       but the review showed that it holds itself on and leaves one half
-       on after a powered zap, so it was not built.
-     - hbmlive: the project's rows live_peak, live_oxide, live_vmid and
-       live_supply, all in signoff/pending while unmet.
+     - Fixed by the whole-rail trigger (section 4, DR-23). The trial
+       circuits before it are recorded in doc/failures.md sections 19 to
+       21 and 28 to 36, and the scheme of the third was reviewed before it
+       was built (section 3 below) and not built.
+     - hbmlive: the project's rows live_peak, live_oxide, live_vmid,
+       live_supply and live_vmid_step.
    * - DR-20
      - TEST held high while VDD33 ramps latches the macro. The test path,
        enabled by VMID being low, lifts GB, MN_BOT holds VMID at 0 V, and
@@ -356,12 +355,123 @@ peaks (4.31 to 4.88 V), the 1 ns step (0.41 uA) and test mode (211 to
 rating of the MIMs that carry the whole rail, the power-down orders or
 the TEST-pin current.
 
-4. Findings not yet answered
+4. Review of the whole-rail trigger
+==================================
+
+The review of the rail-enabled test path and of the trigger studies asked
+for a trigger that does the plan's five duties (DR-23), and found two faults
+of the powered-zap bench (DR-24, DR-25). The trigger built for them (a
+whole-rail timer read by both halves, a gated lift of GB, a lower gate that
+lets go first and matched restore legs, README section 1) was reviewed
+before it was drawn, by a review that had no part in it. That review ran
+benches of its own on the schematic core: the powered zap at 1, 10 and
+100 Ohm at corners and supplies the rows do not pair, the unpowered zap, a
+second zap, steps and overshoots in both directions, and every supply
+order. Its faults are RV-a to RV-f below. Test mode, start-up, the ramp and
+standby benches, hbm4k and hbmneg were not run by that review; the project's
+own rows cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - DR-23
+     - A 2 kV zap into a powered rail is taken by one half (12.78 V rail,
+       6.76 V on a gate, extracted core, CI run of commit 4b6278a).
+     - high
+     - Whole-rail timer T read by both halves, lift of GB from the rail's
+       edge through a switch that only a live VMID opens, lower gate
+       released first, GB sink from TH, and restore legs timed for about
+       10 us (cr_trigger, cr_lift, cr_restore, cr_driver). Duties of the
+       plan: both halves fire (hbmlive), the lift leaves the divider
+       balanced (bias_startup, ramp), the decision rests on T, which does
+       not depend on VMID, and the split release is repaired within
+       microseconds by the legs, each gate is off by default (GB sink, the
+       test switch's bleeders), and VMID returns by itself (live_vmid).
+       The planted fault lift_unswitched takes the switch out of the lift.
+     - live_peak, live_oxide, live_vmid, live_supply at every corner,
+       -40 and 85 C, 1, 10 and 100 Ohm; bias_startup (lift_unswitched).
+   * - DR-24
+     - The recovery figures of hbmlive moved by 40 mV with the time step
+       (205.3 mV at 20 ns, 165.7 mV at 1 ns).
+     - medium
+     - The deck runs the whole event twice, at a maximum step of 10 ns and
+       of 5 ns, takes live_vmid from the 5 ns run and prints the
+       difference.
+     - live_vmid_step (the project's row, at most 10 mV).
+   * - DR-25
+     - The ontime deck ended at 4 us and printed no figure for a longer
+       on-time.
+     - low
+     - The window runs to 12 us, and a gate still on at its end leaves the
+       row unmeasured, which fails it. The datasheet gives the longest
+       on-time and the smallest held overshoot that starts the clamp.
+     - on_time; the overshoot bench of crossings/crossings.toml (outside
+       CI).
+   * - RV-a
+     - Powered zap with VDD33 at 3.63 V on tt or ss process, which no row
+       pairs: 5.09 V (tt -40 C, 100 Ohm), 5.21 V (ss -40 C, 100 Ohm),
+       5.08 V (ss -40 C, 10 Ohm), schematic.
+     - high
+     - Not fixed. The peak is set in the first nanosecond by the lift and
+       its pass switch (doc/failures.md section 36).
+     - Review runs only; listed in signoff/pending (live_zap_crossing).
+   * - RV-b
+     - Same zap, ss -40 C, 3.63 V, 1 Ohm: 3.66 V of gate oxide, with
+       VMID at 3.66 V 10 ns into the zap.
+     - high
+     - Not fixed; listed with RV-a.
+     - Review runs only; signoff/pending (live_zap_crossing).
+   * - RV-c
+     - Through 100 Ohm the rail swings 0.5 to 1 V with a period of about
+       3 ns through the zap, and the lower reader's output never reaches
+       VMID. The swing does not change with the time step.
+     - medium
+     - Not changed. Both halves stay on through it, and the rows hold.
+     - live_peak, live_oxide.
+   * - RV-d
+     - VDD33 falling 300 mV in 1 ns inside its range (ff 85 C, 3.63 to
+       3.33 V): T does not follow the rail down, and the upper reader's
+       input sees 2.05 V gate to drain (2.35 V for a fall to 2.97 V).
+     - high
+     - Not fixed. A MIM from VDD33 onto T, so that T follows a third of
+       any edge, is the proposed repair; it costs the readers a third of
+       their sensitivity.
+     - Review runs only; signoff/pending (falling_step_stress).
+   * - RV-e
+     - A second zap 1 us after the first, ff -40 C, 3.63 V, 100 Ohm:
+       5.16 V, because T still sits above the rail. With 2 us between the
+       zaps it is 4.98 V.
+     - medium
+     - Not fixed; two zaps 1 us apart are outside the HBM test's
+       conditions.
+     - Review runs only.
+   * - RV-f
+     - Supply stepped from 3.3 to 4.5 V and held (above the supply's
+       range): the clamp draws 1.21 A for about 2 us and lets go without
+       cycling, VMID ends within 0.4 mV of half.
+     - low
+     - None needed; the datasheet states the held overshoot that starts
+       the clamp.
+     - overshoot bench (outside CI).
+
+Held by the review's runs: the unpowered zap (3.01 to 3.42 V, oxide at most
+3.06 V), the powered-zap recovery (VMID within 70 mV of half 100 us later,
+supply current back within 0.0003 uA), the stress bench at ss and ff, the
+300 mV step up, and rising overshoots from 3.3 to 4.0 V in 0.5 to 4 us,
+which do not fire the clamp.
+
+5. Findings not yet answered
 ============================
 
-The review of the Cloak-Rx plan and the review of the documents for
-integration raised the findings below. They belong to work that has not
-started, and each stands in signoff/pending.
+The review of the test path, the review of the Cloak-Rx plan and the
+review of the documents for integration raised the findings below. They
+belong to work that has not started, and each stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -382,6 +492,13 @@ started, and each stands in signoff/pending.
      - The test switch and the macro's top level are not drawn, and there
        is no pin map or abstract.
      - macro_layout
+   * - DR-26 to DR-28
+     - high to medium
+     - A part brought down from a powered rail does not enter test mode
+       (SENSE keeps its inner nodes' charge), test mode holds the rail
+       through the supply's resistance, and a rail held low turns test
+       mode on by leakage.
+     - test_path_review
    * - INT-2 to INT-6
      - medium to low
      - Connection rules for TEST and VDD18, the tester's window for a

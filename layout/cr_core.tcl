@@ -504,6 +504,15 @@ select clear
 rect m4 [expr {[X 78.34] - 3.0}] [expr {$bar_cl - 0.5}] [expr {[X 78.34] + 3.0}] 103.5
 rect m4 [X 78.34] [expr {$bar_cl - 0.5}] 357.0 [expr {$bar_cl + 0.5}]
 
+# ---- kick of GB from GT ----
+# Top plates on GT, bottom plates on GB, which the GB track under the array
+# reaches through a via2 on the bottom plates' joining bar. The array sits
+# 3.75 um higher than the detector array it replaces, clear of the VSS plate
+# by capm.11.
+set kick_x [X 137.87]
+set bar_k [mim_array XKICK $kick_x 71.6 22.25 1]
+v2 $kick_x 74.2
+
 # ==========================================================================
 # Bias stacks
 # ==========================================================================
@@ -622,6 +631,17 @@ set xr [expr {$restore_x + 58.5}]
 rect m1 $xr 138.8 [expr {$x + 0.2}] 139.2
 kit via1_draw [expr {$xr - 0.13}] 138.87 [expr {$xr + 0.13}] 139.13
 rect m2 [expr {$xr - 0.15}] 138.8 [expr {$xr + 0.15}] [expr {$strip_y + 0.6}]
+
+# ---- GT to the kick array ----
+set x 300.0
+rect m1 126.0 138.2 $x 138.6
+kit via1_draw [expr {126.0 - 0.13}] 138.27 [expr {126.0 + 0.13}] 138.53
+rect m2 125.8 138.2 126.2 139.2
+kit via1_draw [expr {$x - 0.13}] 138.27 [expr {$x + 0.13}] 138.53
+kit via2_draw [expr {$x - 0.2}] 138.2 [expr {$x + 0.2}] 138.6
+rect m3 [expr {$x - 0.2}] [expr {$bar_k - 0.3}] [expr {$x + 0.2}] 138.6
+v3 $x $bar_k
+rect m4 [expr {$x - 0.3}] [expr {$bar_k - 0.5}] [expr {$kick_x + 10.0}] [expr {$bar_k + 0.5}]
 
 # ---- GB to the lift and the restore cell ----
 # The riser keeps clear of XCCL's capm, whose bottom plate is GB too.

@@ -31,6 +31,15 @@ done
 # ---- mismatch at the worst corner ----------------------------------------------------
 run mismatch startup step testmode --corner ss --samples 20
 
+# ---- mismatch of the powered zap and the stress bench at their worst corners ----------
+run mismatch_live hbmlive --corner ff --samples 20 --at rsup=100 --at temp=-40
+run mismatch_stress stress --corner ss --samples 20 --at vdd=3.63 --at vdd18=1.98 --at temp=-40
+
+# ---- held supply overshoots ----------------------------------------------------------
+for corner in tt ss ff; do
+    run "overshoot_$corner" overshoot --corner "$corner" --at dv=0.6,0.8,1.0,1.2,1.4 --at temp=-40,85
+done
+
 # ---- power-up ramps of 10 and 30 us ---------------------------------------------------
 run fastramp_ss fastramp --corner ss --at tramp=10e-6,30e-6 --at vdd=3.63
 run fastramp_ff fastramp --corner ff --at tramp=10e-6,30e-6 --at vdd=3.63

@@ -4,10 +4,24 @@ Cloak-Rail is a power-rail ESD clamp macro for the 3.3 V laser-driver supply
 (VDD33) of an optical-link transceiver in SKY130. It is built only of 1.8 V
 devices. The rail is split into two halves around a centre node (VMID) held
 at half the rail, and an active clamp of two stacked nfet_01v8 devices,
-4.8 mm wide each, is turned on by an RC transient detector and a driver in
-each half. No device spans more than one half, so no gate oxide and no
+4.8 mm wide each, is turned on by one whole-rail trigger that both halves
+read. No device spans more than one half, so no gate oxide and no
 drain-source sees more than half the rail in normal operation. The macro
 sinks current and has no other output.
+
+The trigger's timer node (T) is charged from VDD33 through about 840 kOhm
+onto a MIM pair whose middle node (TH) a diode stack holds at half of T. T
+lags the rail's edge and does not move with VMID, so a zap that strikes a
+powered rail fires both halves as it fires them on a dead one. The upper
+reader fires on VDD33 - T, the lower one on VMID - TH. In the first
+nanosecond, before either reader switches, 14.4 pF of MIM couple the rail's
+edge onto the lower clamp gate (GB) through a switch that only a live VMID
+opens, and the upper half, which then sees most of the rise, follows. A
+4.2 pF kick from the upper gate (GT) onto GB starts the lower half with the
+upper one where the edge is too slow for the lift (a supply of 1 Ohm). The
+lower gate lets go faster than the upper one, so MN_BOT never holds VMID
+down alone, and after any event two matched legs to the two rails, timed
+for about 10 us, pull VMID back to half.
 
 A production tester turns the clamp on by forcing 0.2 V on VDD33 and
 raising TEST. The current that lifts the clamp gates in test mode is drawn
@@ -32,34 +46,32 @@ the clamp is a plain MOS clamp in ngspice.
 
 ```
                  bus + strap
- VDD33 pin ───────/\/\/─────┬──────────────┬──────────────────────────────┐
-                            │              │                              │
-                         cr_bias      cr_detector ──► cr_driver ── GT ──┤ MN_TOP (deep n-well,
-                      (PMOS diodes,   VH = VDD33, VL = VMID     BLKU      │         p-well at VMID)
-                       divider MIM)        │                              │
- VMID ──────────────────────┼──────────────┼──────────────────────────────┤
-                            │         cr_detector ──► cr_driver ── GB ──┤ MN_BOT
-                            │         VH = VMID,  VL = VSS      BLKL      │
- VSS taps ──────────────────┴──────────────┴───────┐                      │ SC
-                                                   │ tap load             │ strap + bus
- VSS pin ──────────────────────────────────────────┴──────────────────────┘
+ VDD33 pin ───────/\/\/─────┬──────────────┬──────────────────┬────────────────────────┐
+                            │              │                  │                        │
+                         cr_bias      cr_trigger        cr_driver ── GT ───────────┤ MN_TOP (deep n-well,
+                      (PMOS diodes,  (timer T, half     VH = VDD33, VL = VMID        │         p-well at VMID)
+                       divider MIM)   tap TH, readers)        │                      │
+ VMID ──────────────────────┼─────────── trigu, trigl ───────┼───────────────────────┤
+                            │              │            cr_driver ── GB ───────────┤ MN_BOT
+                            │              │            VH = VMID, VL = VSS    ▲      │
+                            │              TH ──► cr_lift (rail edge onto GB) ─┘      │
+                            │                   cr_restore (legs to VDD33 and VSS)    │ SC
+ VSS taps ──────────────────┴───────────────────────────────┐                        │ strap + bus
+ VSS pin ───────────────────────────────────────────────────┴────────────────────────┘
 
  TEST ──► cr_testsw ──► pull-ups on GT, GB, BLKU, BLKL, only while VDD33 is low
 ```
 
-The core (cr_core) holds the bias, both detectors, both drivers and the
-clamp array, and is drawn (layout/cr_core.tcl, 351.0 x 135.5 um as
-`make layout` prints). The top level (cloak_rail) adds the test switch, the
-rail bus and core straps as kit metal resistors, and the well and deep
-n-well junction diodes with the areas and perimeters that the layout script prints.
-Every guard ring and tap of the core is strapped on metal to its net, and
-`make layout` traces each ring to its port on metal alone
-(scripts/ring_ties.py), because LVS joins the substrate to VSS.
-
-A zap into a powered VDD33 rail is not yet handled: only the upper half
-fires, and the rail reaches 12.8 V through 100 Ohm on the extracted core in
-the CI run of section 3 (rows live_peak and live_oxide, open in
-signoff/pending).
+The core (cr_core) holds the bias, the trigger, both drivers, the lift, the
+restore legs and the clamp array, and is drawn: layout/cr_core.tcl places the
+cells that layout/cr_trigger.tcl, cr_lift.tcl and cr_restore.tcl draw in a
+strip above the control area, and `make layout` prints the core's size. The
+top level (cloak_rail) adds the test switch, the rail bus and core straps as
+kit metal resistors, and the well and deep n-well junction diodes with the
+areas and perimeters that the layout scripts print. Every guard ring and tap
+of the core is strapped on metal to its net, and `make layout` traces each
+ring to its port on metal alone (scripts/ring_ties.py), because LVS joins the
+substrate to VSS.
 
 ## 2. Ports
 
@@ -150,18 +162,20 @@ the same corner (row model_peak). Its blocks are listed in the table below.
 | clamp I-V       | log current over pin voltage and gate share, both halves       | DC sweeps with each gate held at 0.2 to 1 of its half |
 | turn-on         | rail capacitance, coupled gate share, driver-chain start and gate charge time | two 500 Ohm pulses of 250 V and 1 kV, 5 ns rise |
 | HBM network     | 100 pF, 1.5 kOhm and the 10 ns edge, solved against the two above | none                                      |
-| detector        | RC, first inverter's threshold share against its supply        | a stiff 5 V edge and a DC sweep of the RC node |
+| timer           | RC of T, the floor T starts from, each reader's threshold share of the rail | a stiff 5 V edge and a DC sweep of T |
 | bias error      | net current into VMID held at half, times the stacks' resistance | VMID held at half and 10 mV above, 85 C    |
 | leakage         | activation energy and a supply slope that follows 1/T          | standby at 27 and 85 C, 2.97 and 3.63 V, checked at 3.3 V |
-| rail noise      | the excursion and rise time that take a detector past its threshold | from the detector's figures             |
+| rail noise      | the excursion and rise time that take the first reader past its threshold | from the timer's figures            |
 
 `make map` runs the model outside CI at tt (-40, 27 and 85 C), ss and ff
 (-40 and 85 C). It maps the false-trigger boundary over power-up ramps from
-1 us to 10 ms and the excursion that fires a detector on a settled rail, and
+1 us to 10 ms and the excursion that fires a reader on a settled rail, and
 sweeps the 2 kV zap from 0.5 to 4 kV. Each map is checked by transistor
 ramps at half and twice the boundary, steps at 0.8 and 1.25 times the
 excursion and zaps at five voltages. The record, misses included, is
-doc/model_map.md, written by model/plots.py with the curves in doc/.
+doc/model_map.md, written by model/plots.py with the curves in doc/. It was
+made for the per-half detectors and has not been rerun for the whole-rail
+trigger, so its figures describe the previous revision.
 
 ## 5. Tools and set-up
 
@@ -195,7 +209,7 @@ The sources are laid out as in the table below.
 | Folder     | Contents                                                           |
 |------------|--------------------------------------------------------------------|
 | cells/     | one SPICE subcircuit a block, and cr_core and cloak_rail above them |
-| layout/    | cr_core.tcl, the Magic script that draws the core                  |
+| layout/    | Magic scripts: cr_core.tcl draws the core and places the cells of cr_trigger.tcl, cr_lift.tcl and cr_restore.tcl; common.tcl holds their shared helpers |
 | benches/   | ngspice decks, one for each bench of the configurations            |
 | scripts/   | stress.py, clamp_current.py (measurements), ring_ties.py (tap rings on metal), merge_fingers.py, the layout picture, the crossings and map runs |
 | model/     | the model's equations, its block runs and fits, the model bench, the map and its plots |

@@ -7,17 +7,24 @@ Cloak-Rail is a power-rail ESD clamp for the 3.3 V laser-driver supply
 devices. The clamp is a stacked pair of nfet_01v8 devices, 4.8 mm wide each,
 between VDD33 and VSS. The rail is split into two halves around a centre
 node (VMID), which a mid-rail bias of diode-connected pfet_01v8 stacks and a
-MIM divider hold at half the rail. Each half has its own RC transient
-detector (res_high_po and cap_mim_m3_1, about 1.7 us) and a stacked
-inverter driver. Every device lies inside one half, so no gate oxide and no
-drain-source sees more than half the rail plus the centre-node error.
+MIM divider hold at half the rail. One whole-rail trigger decides for both
+halves, and each half has a stacked inverter driver. Every device lies
+inside one half, so no gate oxide and no drain-source sees more than half
+the rail plus the centre-node error.
 
-A fast edge on VDD33 fires both detectors. The upper driver then holds GT at
-VDD33 and the lower driver holds GB at VMID, and the clamp conducts for
-about 1.2 us after the edge. A coupling MIM in each driver lifts the gate
-with the rail, so the clamp conducts from the first nanosecond of a zap,
-before the inverters have headroom. The upper clamp device (MN_TOP) sits in
-a deep n-well whose p-well and DNW are tied to VMID.
+The trigger's timer node (T) is charged from VDD33 through about 840 kOhm
+of res_high_po onto a pair of cap_mim_m3_1 arrays whose middle node (TH) a
+diode stack holds at half of T. A fast edge on VDD33 leaves T behind, and
+the upper reader fires on VDD33 - T and the lower one on VMID - TH, so a
+zap that strikes a powered rail fires both halves as one on a dead rail
+does. The upper driver then holds GT at VDD33 and the lower driver holds GB
+at VMID, for 2.5 to 4 us on a stiff 5 V edge. In the first nanosecond,
+before either reader switches, eight 30 um MIMs couple the rail's edge onto
+GB through a switch that only a live VMID opens, and a 4.2 pF kick from GT
+onto GB starts the lower half with the upper one on a slower edge. The lower
+gate lets go faster than the upper one, and after any event two matched
+legs, timed for about 10 us, pull VMID back to half. The upper clamp device
+(MN_TOP) sits in a deep n-well whose p-well and DNW are tied to VMID.
 
 A level-shifting test switch, driven from TEST, lets a production tester
 turn the clamp on with 0.2 V forced on VDD33. The current that lifts the
@@ -31,28 +38,29 @@ untrimmed.
 
 ```
                  bus and strap
- VDD33 pin ────────/\/\/─────┬──────────────┬────────────────────────────────┐
-                             │              │                                │
-                          cr_bias      cr_detector ──► cr_driver ── GT ──► MN_TOP   deep n-well,
-                          PMOS         VH = VDD33          ▲                 │      p-well on VMID
-                          diodes,      VL = VMID           │ BLKU            │
-                          MIM divider                      │                 │
- VMID ───────────────────────┼──────────────┼──────────────┼─────────────────┤
-                             │              │              │                 │
-                             │         cr_detector ──► cr_driver ── GB ──► MN_BOT
-                             │         VH = VMID           ▲                 │
-                             │         VL = VSS            │ BLKL            │ SC
- VSS taps ───────────────────┴──────────────┴──────────────┼──────┐          │
-                                                           │      │ tap      │ strap
-                                                           │      │ load     │ and bus
- VSS pin ──────────────────────────────────────────────────┼──────┴──────────┘
-                                                           │
- VDD18, TEST ──► cr_testsw ────────────────────────────────┘
-                 lifts GT, GB, BLKU and BLKL only while VMID is low
+ VDD33 pin ────────/\/\/─────┬──────────────┬──────────────┬─────────────────────┐
+                             │              │              │                     │
+                          cr_bias      cr_trigger     cr_driver ── GT ──────► MN_TOP   deep n-well,
+                          PMOS         timer T,       VH = VDD33     │   ▲          │      p-well on VMID
+                          diodes,      half tap TH,                  │   │ BLKU     │
+                          MIM divider  readers             kick ─────┘   │          │
+ VMID ───────────────────────┼──────── trigu, trigl ───────┼─────────────┼──────────┤
+                             │              │         cr_driver ── GB ──────► MN_BOT
+                             │              │         VH = VMID     ▲    ▲          │
+                             │              TH ──► cr_lift ─────────┘    │ BLKL     │ SC
+                             │                     cr_restore (legs)     │          │
+ VSS taps ───────────────────┴───────────────────────────────────────────┼──┐       │
+                                                                         │  │ tap   │ strap
+ VSS pin ────────────────────────────────────────────────────────────────┼──┴───────┘ and bus
+                                                                         │
+ VDD18, TEST ──► cr_testsw ──────────────────────────────────────────────┘
+                 lifts GT, GB, BLKU and BLKL only while VDD33 is low
 ```
 
-The core (cr_core) holds the bias, both detectors, both drivers and the
-clamp array, and is drawn (351.0 x 135.5 um, doc/cr_core_layout.png). The
+The core (cr_core) holds the bias, the trigger, both drivers, the lift, the
+restore legs and the clamp array, and is drawn (375.4 x 230.0 um as `make
+layout` prints, doc/cr_core_layout.png). The trigger, the lift and the
+restore legs are cells of their own in a strip above the control area. The
 test switch (cr_testsw) is not drawn in this revision and is simulated as
 its schematic. The rail bus and the core straps are kit metal resistors at
 the top level (cloak_rail), with the well and deep n-well junction diodes
@@ -382,15 +390,18 @@ hbmneg rows). It does not protect:
 - The TEST pin, which reaches only a 25 kOhm res_high_po and a 1.2 MOhm
   divider, and needs the pad ring's own input protection.
 
-The upper clamp row and the upper-half NMOS devices sit in one deep n-well
-on VMID (5,987 um2, perimeter 830 um, with n-well edge rings of 1,179 um2),
-and the upper-half PMOS n-wells stay outside it. An n-well guard ring on
-VDD33 surrounds the control area, and p+ rings on VSS surround the drivers
-and detectors. Every guard ring and tap is strapped on metal to its net, and
-`make layout` traces each of the 48 rings to its port on metal with the
-substrate left out (scripts/ring_ties.py). The test switch is not drawn in this revision, so the p+
-ring on VSS around it is a requirement on the layout that places it. The
-kit's models have no parasitic bipolar, so latch-up is not simulated.
+The upper clamp row and the upper-half NMOS devices of the drivers sit in
+one deep n-well on VMID (5,987 um2, perimeter 830 um, with n-well edge rings
+of 1,179 um2), and the upper-half NMOS devices of the trigger and of the
+restore legs in two small ones (71 and 46 um2). The upper-half PMOS n-wells
+stay outside them. An n-well guard ring on VDD33 surrounds the control area,
+and p+ rings on VSS surround the drivers and every device of the trigger's
+cells. Every guard ring and tap is strapped on metal to its net, and
+`make layout` traces each of the 65 rings to its port on metal with the
+substrate left out (scripts/ring_ties.py). The test switch is not drawn in
+this revision, so the p+ ring on VSS around it is a requirement on the
+layout that places it. The kit's models have no parasitic bipolar, so
+latch-up is not simulated.
 
 ## 9. Model
 

@@ -354,3 +354,151 @@ Fix: the hbmneg deck sets reltol to 2e-3.
 
 Runs: `signoff sim` of copies of the deck at every corner, -40 and 85 C,
 extracted core (not kept).
+
+## 28. Per-half detection with a one-shot hold rang on a powered rail
+
+The first trigger of this revision kept the per-half RC detectors, gave each
+first inverter a weak NMOS load (0.42/8 um, gate on VH) so that a half fires
+on its own rise over its RC node, and reset each RC node through a
+differentiator when its half fired. Through 100 Ohm at tt -40 C the rail rang
+between 1.9 and 4.7 V for 2 us, neither reader's output left the middle of
+its supply, and VMID was 0.86 V above half 9 us after the zap. The upper RC
+node hangs on VMID, so it moved with VMID and hid the rail's edge, and the
+differentiator's kick was too small to reset either node.
+
+Fix: one whole-rail timer T, charged from VDD33 onto MIMs to VSS through a
+half tap TH, read by the upper half as VDD33 - T and by the lower half as
+VMID - TH (cr_trigger). Neither reference moves with VMID.
+
+Run: `signoff sim` of the hbmlive bench and a debug deck on a copy of the
+project, schematic core, tt -40 C through 100 Ohm.
+
+## 29. A two-diode half tap pulled T under the rail
+
+The half tap first had two PMOS diodes from T to VSS. At 3.3 V each carried
+1.5 V and the stack drew 280 nA at -40 C, which pulled T 0.23 V under the
+rail through the timer resistor and added the same current to standby.
+
+Fix: four diodes, as in the test switch's rail sense, so each carries about
+0.8 V and the stack draws nanoamps. T now sits within a millivolt of VDD33.
+
+Run: operating point of the debug deck, tt -40 C.
+
+## 30. Restore timers that remembered VMID
+
+The first restore legs had each timer's MIM on the far rail of its half (the
+upper timer to VDD33, the lower to VMID). The switches then kept the drive
+that each half had when its gate fell, not the half's present voltage, and a
+VMID left high at the release drove the lower leg harder for the whole timer.
+VMID went from 0.5 V above half to 0.34 V below it.
+
+Fix: each timer's MIM sits on its half's low rail, so each switch sees its
+own half less what its timer has recovered. A VMID left high then drives the
+lower leg harder only while it is high.
+
+Run: debug deck, tt -40 C through 100 Ohm.
+
+## 31. A gate held on by a driver without headroom
+
+With both output pull-downs cut to 8 um and then 0.42/4 um, so that they
+would not fight the edge coupled onto the gates, the upper driver had only
+0.4 V between VDD33 and a high VMID after the zap. Its pull-down could not
+turn on, GT stayed 0.5 V over VMID, MN_TOP held VMID at 2.8 V for over 10 us
+at ss -40 C (100 Ohm), and at another step MN_BOT, its gate held by the lift's
+charge alone, pulled VMID to 0 V with 4.3 V across the upper half.
+
+Fix: the lower gate lets go faster than the upper one (4/0.15 um against
+2/2 um), a sink from TH returns GB whatever VMID does, and the lower reader
+has a low-threshold input, so it holds VMID near half while the upper gate
+decays. A sink on GT gated by T was tried and removed: its drive grows as
+VMID falls, and at ff 85 C through 1 Ohm it let GT go first and MN_BOT pulled
+VMID to 0.45 V with 3.6 V across the upper half.
+
+Runs: debug deck, ss -40 C through 100 Ohm and ff 85 C through 1 Ohm.
+
+## 32. Restore legs too weak and too short
+
+The legs' switches were standard PMOS. Their threshold is about 1.1 V at
+ss -40 C, so from a half of 1.5 V they conducted nanoamps and VMID did not
+move after 5 us. With low-threshold switches and 4.4 us timers VMID still
+ended about 100 mV off half, because the two timers start at the two gates'
+release instants, which differ.
+
+Fix: low-threshold switches and 9 us timers (3.5 MOhm on 2.5 pF). VMID ends
+within 72 mV of half 100 us after every powered zap on the schematic.
+
+Runs: debug deck and the hbmlive bench at every corner, schematic core.
+
+## 33. The lift pulled VMID down on a power-up ramp
+
+The first lift coupled the rail straight onto GB. A 100 us ramp pushes
+0.5 uA through 14.4 pF of MIM, which lifted GB to 0.28 V before the lower
+driver had any headroom. MN_BOT pulled VMID to 0.07 V, and VMID ended the
+ramp 346 mV off half (bias_startup, ss 85 C).
+
+Fix: the coupled node reaches GB through an NMOS gated by VMID and is held
+near VSS by 100 kOhm, so a slow ramp moves it by 50 mV and a zap, which
+lifts VMID with the edge, passes it. The planted fault lift_unswitched puts
+the coupling back on GB.
+
+Run: `signoff sim` of the startup bench at every corner and a debug ramp deck
+at ss 85 C.
+
+## 34. Low-threshold readers fired at the foot of a ramp
+
+With low-threshold PMOS inputs against standard NMOS loads, both readers'
+outputs sat at their top rail while each half was under about 0.5 V, because
+the loads were off and the inputs leaked. At ff 85 C both halves then fired
+as the ramp passed 1 V, and the ramp row read 10.5 mA (vdd18 1.98 V).
+
+Fix: low-threshold NMOS loads of 0.42/2 um, which hold the outputs low from
+a few hundred millivolts of supply. The ramp row reads 0.02 uA.
+
+Run: `signoff sim` of the ramp bench at every corner and a debug ramp deck at
+ff 85 C.
+
+## 35. Pull-down resistors on the gates starved test mode
+
+Resistors of 100 and 300 kOhm from GT and GB to their low rails, added as a
+default-off path, drew 5 to 15 uA from the test pull-ups. GT reached only
+0.47 V at ss -40 C (VDD18 1.62 V) and test_on fell to 3.3 mA. With a
+resistor on GT alone, GT let go ahead of GB at test exit and the stress row
+read 2.15 V.
+
+Fix: no resistors. The test switch's 600 kOhm bleeders stay the gates'
+default-off path when the rail is dead, and the GB sink and the lower reader
+cover the powered case. test_on is back to 130 to 167 mA.
+
+Run: `signoff sim` of the testmode and stress benches at every corner.
+
+## 36. Two powered-zap peaks still close to the limit
+
+The peak through 100 Ohm at ff -40 C stayed between 4.96 and 5.05 V over the
+driver sizes tried (upper pull-down 0.42/1, 1/2.5, 2/2 and 2/0.15 um, lower
+2/0.15 and 4/0.15 um), on the schematic. A 400 um pass switch took 50 mV off
+it. The rail's first nanosecond is set by the lift's 14.4 pF and the pass
+switch, and the upper half follows MN_BOT by about 0.15 ns.
+
+Fix: none beyond the sizes drawn (pass switch 200 um). The margin on the
+extracted core is in the README's results table.
+
+Runs: debug deck at ff -40 C through 100 Ohm, one run a size.
+
+## 37. MN_TOP alone pulled VMID up through 1 Ohm
+
+On the extracted core the powered zap through 1 Ohm at ff -40 C put 3.68 V
+on a gate (3.61 V at ff 85 C), against 3.41 V on the schematic. The stiff
+supply lets the rail rise only 1.3 V in the zap's 10 ns edge, so the lift,
+which follows dV/dt, hardly moves GB, while the upper reader fires on the
+1.3 V over T. MN_TOP then pulled VMID to 3.68 V before the lower driver,
+which fires on VMID's own rise over TH, took GB up.
+
+Fix: a kick of 4.2 pF from GT onto GB, drawn in the place of the former
+lower detector's MIM array, so that the upper gate's rise starts the lower
+half. On the schematic it took the 1 Ohm oxide at ff -40 C from 3.50 to
+3.34 V and left the peak through 10 and 100 Ohm at 4.95 to 4.96 V, and the
+stress, start-up, ramp, step, standby and test-mode rows were unchanged.
+
+Runs: `signoff run signoff/cloak_rail.toml` on the extracted core before
+the kick; hbmlive at ff -40 C through 1, 10 and 100 Ohm and the other
+benches at every corner on the schematic with it.
