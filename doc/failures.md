@@ -438,8 +438,7 @@ ramp 346 mV off half (bias_startup, ss 85 C).
 
 Fix: the coupled node reaches GB through an NMOS gated by VMID and is held
 near VSS by 100 kOhm, so a slow ramp moves it by 50 mV and a zap, which
-lifts VMID with the edge, passes it. The planted fault lift_unswitched puts
-the coupling back on GB.
+lifts VMID with the edge, passes it.
 
 Run: `signoff sim` of the startup bench at every corner and a debug ramp deck
 at ss 85 C.
