@@ -513,6 +513,21 @@ set kick_x [X 137.87]
 set bar_k [mim_array XKICK $kick_x 71.6 22.25 1]
 v2 $kick_x 74.2
 
+# ---- balance of the kick, VDD33 onto GT ----
+# In the upper half's free corner: top plates on VDD33, carried down the
+# core's left edge on metal4 to the VDD33 band, bottom plates on GT, which a
+# metal2 riser from the upper row's gate line reaches under the array.
+set side -1
+set bal_x [X 137.87]
+set bar_b [mim_array XBAL $bal_x 71.6 22.25 0]
+rect m4 18.2 [expr {$bar_b - 0.5}] [expr {$bal_x - 10.0}] [expr {$bar_b + 0.5}]
+rect m4 18.2 36.5 18.8 [expr {$bar_b + 0.5}]
+rect m4 18.2 36.5 21.0 37.5
+# The via lands on the bottom plates' joining bar, between the units' capm.
+rect m2 [expr {$row_left + 0.85}] [expr {$row_top + 5.45}] [expr {$row_left + 1.15}] 49.2
+rect m2 [expr {$row_left + 0.85}] 48.8 [expr {$bal_x + 0.2}] 49.2
+v2 $bal_x 49.0
+
 # ==========================================================================
 # Bias stacks
 # ==========================================================================

@@ -18,7 +18,8 @@ nanosecond, before either reader switches, 14.4 pF of MIM couple the rail's
 edge onto the lower clamp gate (GB) through a switch that only a live VMID
 opens, and the upper half, which then sees most of the rise, follows. A
 4.2 pF kick from the upper gate (GT) onto GB starts the lower half with the
-upper one where the edge is too slow for the lift (a supply of 1 Ohm). The
+upper one where the edge is too slow for the lift (a supply of 1 Ohm), and
+an equal capacitor from VDD33 onto GT keeps the VMID divider balanced. The
 lower gate lets go faster than the upper one, so MN_BOT never holds VMID
 down alone, and after any event two matched legs to the two rails, timed
 for about 10 us, pull VMID back to half.

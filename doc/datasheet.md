@@ -21,7 +21,8 @@ does. The upper driver then holds GT at VDD33 and the lower driver holds GB
 at VMID, for 2.5 to 4 us on a stiff 5 V edge. In the first nanosecond,
 before either reader switches, eight 30 um MIMs couple the rail's edge onto
 GB through a switch that only a live VMID opens, and a 4.2 pF kick from GT
-onto GB starts the lower half with the upper one on a slower edge. The lower
+onto GB starts the lower half with the upper one on a slower edge (an equal
+capacitor from VDD33 onto GT keeps the VMID divider balanced). The lower
 gate lets go faster than the upper one, and after any event two matched
 legs, timed for about 10 us, pull VMID back to half. The upper clamp device
 (MN_TOP) sits in a deep n-well whose p-well and DNW are tied to VMID.
@@ -104,7 +105,11 @@ VDD33 and VDD18. The centre node may sit up to 165 mV from half the rail,
 so 3.63 V is also the highest VDD33 at which the invariant holds. VDD33
 therefore has no DC rating above its operating maximum. The transients that
 are covered above it are the 300 mV step from 3.3 V with a 1 ns edge
-(step_current) and the zaps of section 5. TEST must never be driven above
+(step_current) and the zaps of section 5. A fast fall of VDD33 is not
+covered: the trigger's timer node does not follow the rail down, and a fall
+of 300 mV in 1 ns from 3.63 V puts 2.05 V on the upper reader's input (ff
+85 C, schematic, review finding RV-d, open in signoff/pending as
+falling_step_stress). TEST must never be driven above
 VDD18 or above 1.98 V. Reverse-biased n-well and deep n-well junctions to
 the substrate are rated well above 3.63 V and are exempt from the invariant.
 
@@ -341,18 +346,18 @@ The curves of the macro are listed in the table below.
 |-------------------------------|-----------------------------------------------------------------------|-------------------------|
 | doc/zap_2kv.png               | 2 kV zap at tt, VDD33 pin, GT, VMID and GB over 200 ns and over the first 5 ns | extracted, `make zap-png` |
 | doc/cr_core_layout.png        | drawn core                                                            | layout, `make layout-png` |
-| doc/model_clamp_iv.png        | clamp I-V, transistors against the model                              | model and extracted     |
-| doc/model_kv_sweep.png        | peak rail voltage for zaps from 0.5 to 4 kV                           | model and extracted     |
-| doc/model_false_trigger.png   | false-trigger boundary over ramps from 1 us to 10 ms, and the excursion that fires on a settled rail | model and extracted |
-| doc/model_leakage.png         | standby leakage against temperature                                   | model and extracted     |
-| doc/model_ontime.png          | clamp on-time over the corners                                        | model and extracted     |
+| doc/model_clamp_iv.png        | clamp I-V, transistors against the model                              | model and extracted, previous revision |
+| doc/model_kv_sweep.png        | peak rail voltage for zaps from 0.5 to 4 kV                           | model and extracted, previous revision |
+| doc/model_false_trigger.png   | false-trigger boundary over ramps from 1 us to 10 ms, and the excursion that fires on a settled rail | model and extracted, previous revision |
+| doc/model_leakage.png         | standby leakage against temperature                                   | model and extracted, previous revision |
+| doc/model_ontime.png          | clamp on-time over the corners                                        | model and extracted, previous revision |
 
 `make zap-png` runs `signoff sim signoff/cloak_rail.toml hbm --corner tt -j 1
 --out build/zap_png` and draws doc/zap_2kv.png from its zap.raw with
 scripts/plot_zap.py. In that run the pin peaks at 3.30 V, 0.74 ns into the
 zap, and from 1 ns on GT - VMID and GB stay above 0.8 V to the end of the
 200 ns. The model curves are drawn by `make map` (section 9), each with the
-transistor runs that check it.
+transistor runs that check it, and are of the previous revision.
 
 ## 8. Integration notes
 
@@ -405,18 +410,21 @@ latch-up is not simulated.
 
 ## 9. Model
 
-The Python model (model/) holds the clamp I-V curve, the detector's on-time,
-the bias error, leakage against temperature and supply, and the detector's
-response to rail noise. The model bench of signoff/cloak_rail.toml fits its
-parameters to block simulations of the extracted core at the run's corner,
-integrates the HBM network (100 pF, 1.5 kOhm, 10 ns edge) against the clamp
-for the 2 kV peak, and holds that peak to a transistor zap at the same
-corner (model_peak, at most 10 %). The rail overshoots in the first
-nanosecond of a zap, before the drivers have headroom, so the model carries
-the rail capacitance, the gate share that coupling alone gives, and the
-driver chain's start and charge time, fitted to two 500 Ohm pulses. The
-clamp curve is held as swept, because no compact law fitted it within 6 %
-in voltage (doc/failures.md, section 13).
+The Python model (model/) holds the clamp I-V curve, the trigger's
+on-time, the bias error, leakage against temperature and supply, and the
+readers' response to rail noise. The model bench of
+signoff/cloak_rail.toml fits its parameters to block simulations of the
+extracted core at the run's corner, integrates the HBM network (100 pF,
+1.5 kOhm, 10 ns edge) against the clamp for the 2 kV peak, and holds that
+peak to a transistor zap at the same corner (model_peak, at most 10 %). The
+rail overshoots in the first nanosecond of a zap, before the drivers have
+headroom, so the model carries the rail capacitance, the gate share that
+coupling alone gives, and the driver chain's start and charge time, fitted
+to two 500 Ohm pulses. The clamp curve is held as swept, because no compact
+law fitted it within 6 % in voltage (doc/failures.md, section 13). The
+on-time is that of T charging through R and C from the level that its floor
+holds it at after the edge, until the upper reader's threshold share of the
+rail, which a DC sweep of T gives with the rail held.
 
 The model bench's figures at each corner, from the CI run of commit 4b6278a
 (section 5), are given in the table below.
@@ -434,26 +442,10 @@ The model bench's figures at each corner, from the CI run of commit 4b6278a
 
 The model bench also prints the bias error (model against transistors at
 85 C), the leakage fit and its error at 3.3 V, and the false-trigger
-boundary. The on-time is that of the RC node reaching the inverter's
-threshold of a half supply midway between its clamped and its open value,
-and reads 3 to 7 % long.
+boundary.
 
-`make map` runs the model outside CI at tt (-40, 27 and 85 C), ss and ff
-(-40 and 85 C), each fitted afresh, and checks every map with transistor
-runs at the same corner and temperature. The record, generated with its
-curves by model/plots.py, is doc/model_map.md. Its results are summarized
-below.
-
-| Map                         | Model                                   | Transistor checks                                                        |
-|-----------------------------|-----------------------------------------|--------------------------------------------------------------------------|
-| power-up false trigger      | fires up to a 0 to 3.63 V ramp of 4.3 us (ff -40 C) to 13.4 us (ss 85 C) | ramps at half the boundary draw 0.67 to 1.14 A, at twice it 2.3 to 17.6 uA, 14 of 14 agree |
-| split where the clamp fires | upper half 0.505 to 0.507 of the rail  | 0.503 to 0.510 at the peak clamp current                                 |
-| excursion on a 3.3 V rail   | 4.2 to 5.0 V in 1 ns, 4.4 to 5.4 V in 100 ns | steps at 0.8 times it hold, at 1.25 times it fire, 28 of 28 agree       |
-| zap from 0.5 to 4 kV        | 2.78 to 5.08 V                          | within +0.0 to +2.9 % of 35 transistor zaps; 4 kV peak 3.65 to 5.07 V    |
-
-The rail-noise figure is far above any supply noise, because the first
-inverter compares the lagging RC node with the raised half supply. Note
-that on a 1 ns edge the SC wiring carries milliamps of MN_BOT's
-drain-source displacement current during the edge itself, which is not
-clamp conduction. The 4 kV zap at ss 85 C peaks at 5.07 V, above the 5.0 V
-of the 2 kV row and below the 6.0 V of the 4 kV stretch row.
+`make map` runs the model outside CI over temperatures and corners and
+checks each map with transistor runs. Its record, doc/model_map.md, and the
+model curves of section 7 were made for the previous revision, which had an
+RC detector in each half, and have not been rerun for the whole-rail
+trigger, so their figures are not repeated here.

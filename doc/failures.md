@@ -501,3 +501,20 @@ stress, start-up, ramp, step, standby and test-mode rows were unchanged.
 Runs: `signoff run signoff/cloak_rail.toml` on the extracted core before
 the kick; hbmlive at ff -40 C through 1, 10 and 100 Ohm and the other
 benches at every corner on the schematic with it.
+
+## 38. The kick unbalanced the VMID divider
+
+In standby GT rests at VMID and GB at VSS, so the 4.2 pF kick is a capacitor
+from VMID to VSS. On the 100 us ramp VMID then followed 43 % of the rail
+instead of half and ended the ramp 264 mV low, and stress_oxide read
+2.14 V and bias_startup 269 mV on the extracted core (CI-style run of
+commit 5c66249).
+
+Fix: an equal array from VDD33 onto GT, drawn in the upper half's free
+corner. It balances the divider (VMID within 6 mV of half at the end of
+the ramp on the schematic, tt -40 C) and, on an edge, lifts GT with the
+rail, which took the powered peak at ss -40 C through 100 Ohm from 4.93 to
+4.57 V on the schematic.
+
+Runs: `bash .ci/run` on a fresh clone of commit 5c66249; a debug ramp deck
+and hbmlive on the schematic with the array.
