@@ -24,6 +24,10 @@ XDUT   vdd33 0     vdd18 test cloak_rail
 .meas tran ipeak_a     max par('-i(VZAP)')
 .control
 run
+* magnitude of the negative excursion, the negative zap's figure
+meas tran vmin min v(vdd33)
+let vpeak_abs = -vmin
+echo "vpeak_abs = $&vpeak_abs"
 listing e > devices.txt
 set filetype=ascii
 write zap.raw

@@ -64,15 +64,18 @@ the clamp is a plain MOS clamp in ngspice.
 ```
 
 The core (cr_core) holds the bias, the trigger, both drivers, the lift, the
-restore legs and the clamp array, and is drawn: layout/cr_core.tcl places the
+restore legs and the clamp array, and is drawn. layout/cr_core.tcl places the
 cells that layout/cr_trigger.tcl, cr_lift.tcl and cr_restore.tcl draw in a
-strip above the control area, and `make layout` prints the core's size. The
-top level (cloak_rail) adds the test switch, the rail bus and core straps as
-kit metal resistors, and the well and deep n-well junction diodes with the
-areas and perimeters that the layout scripts print. Every guard ring and tap
-of the core is strapped on metal to its net, and `make layout` traces each
-ring to its port on metal alone (scripts/ring_ties.py), because LVS joins the
-substrate to VSS.
+strip above the control area, and the core measures 375.4 x 230.0 um
+(0.086 mm2) as `make layout` prints. The strip raised it from 0.048 mm2,
+because its MIMs sit beside the devices, not over them, and the spaces that
+the per-half detectors' resistors left in the control area are still empty.
+The top level (cloak_rail) adds the test switch, the rail bus and core
+straps as kit metal resistors, and the well and deep n-well junction diodes
+with the areas and perimeters that the layout scripts print. Every guard
+ring and tap of the core is strapped on metal to its net, and `make layout`
+traces each ring to its port on metal alone (scripts/ring_ties.py), because
+LVS joins the substrate to VSS.
 
 ## 2. Ports
 
@@ -138,15 +141,15 @@ clamp's channel current to 100 uA once VDD33 has passed 1.0 V with TEST tied
 to VDD18 through the ramp, and test_exit_vmid holds VMID within 165 mV of
 half 100 us after TEST falls on a powered rail. The hbmneg rows hold the
 2 kV zap of VSS against VDD33. The live rows hold a 2 kV zap into VDD33
-powered at the corner's supply through 1, 10 and 100 Ohm. Three of them
-are open: only the upper half fires, and five trial triggers that fire both
-halves are recorded in doc/failures.md (sections 19 to 21) with the review
-of the third in doc/design_review.rst. Through 1 Ohm the rail stays at 4.26
-to 4.92 V. The last row is from `signoff run signoff/cr_core.toml`, on the
-extracted core alone with 1.33 A driven into VDD33. The ramp and step
-figures are the channel current of MN_BOT. Every open item is in
-`signoff/pending`, which `make check` prints. The crossings of the ranges
-are recorded in doc/crossings.md and the review findings in
+powered at the corner's supply through 1, 10 and 100 Ohm, at -40 and 85 C,
+and live_vmid_step is the change of live_vmid when the recovery run's
+maximum time step is halved from 10 to 5 ns. live_peak and live_vmid_step
+are open in signoff/pending with their figures; the attempts on the peak
+are recorded in doc/failures.md. The last row is from `signoff run
+signoff/cr_core.toml`, on the extracted core alone with 1.33 A driven into
+VDD33. The ramp and step figures are the channel current of MN_BOT. Every
+open item is in `signoff/pending`, which `make check` prints. The crossings
+of the ranges are recorded in doc/crossings.md and the review findings in
 doc/design_review.rst. The datasheet, with the tester's test-mode
 procedure, is doc/datasheet.md.
 
