@@ -393,9 +393,10 @@ own rows cover them.
        not depend on VMID, and the split release is repaired within
        microseconds by the legs, each gate is off by default (GB sink, the
        test switch's bleeders), and VMID returns by itself (live_vmid).
-       The planted fault kick_missing leaves out the kick of GB from GT.
+       The planted fault balance_missing leaves out the array that balances
+       the kick.
      - live_peak, live_oxide, live_vmid, live_supply at every corner,
-       -40 and 85 C, 1, 10 and 100 Ohm (kick_missing fails live_oxide).
+       -40 and 85 C, 1, 10 and 100 Ohm; bias_startup (balance_missing).
    * - DR-24
      - The recovery figures of hbmlive moved by 40 mV with the time step
        (205.3 mV at 20 ns, 165.7 mV at 1 ns).
