@@ -50,6 +50,17 @@ proc well_note {net x1 y1 x2 y2 {inset 0}} {
     dict set wells $net [list [expr {$a + $area}] [expr {$p + $perimeter}]]
 }
 
+# Deep n-well on VMID with its n-well edge ring, noted for the printed figures.
+# The kit's procedure reads the box in internal units.
+proc deep_nwell {x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    units internal
+    sky130::deep_nwell_draw
+    units microns
+    well_note dnw_vmid $x1 $y1 $x2 $y2
+    well_note nwell_dnw_ring_vmid [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}] 1.43
+}
+
 # ---- ports and vias ------------------------------------------------------------
 
 proc pin {name layer x y} {
@@ -104,4 +115,23 @@ proc ring_corners {cx cy hx hy} {
 
 proc figure {name value} {
     puts [format "%-30s = %s" $name $value]
+}
+
+# Well areas and perimeters per net, then the size of the top cell
+proc print_wells {digits} {
+    global wells
+    foreach net [dict keys $wells] {
+        lassign [dict get $wells $net] area perimeter
+        figure ${net}_area_um2  [format %.${digits}f $area]
+        figure ${net}_perim_um  [format %.${digits}f $perimeter]
+    }
+}
+
+proc print_size {prefix} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    figure ${prefix}_width_um  [format %.2f [expr {$x2 - $x1}]]
+    figure ${prefix}_height_um [format %.2f [expr {$y2 - $y1}]]
+    figure ${prefix}_area_um2  [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]]
 }

@@ -172,12 +172,7 @@ set dnw_x1 [expr {$row_left - 2.2}]
 set dnw_x2 [expr {$row_right + 2.2}]
 set dnw_y1 [expr {$row_top - 4.745 - 2.2}]
 set dnw_y2 [expr {$row_top + 7.5}]
-box values [um $dnw_x1] [um $dnw_y1] [um $dnw_x2] [um $dnw_y2]
-units internal
-sky130::deep_nwell_draw
-units microns
-well_note dnw_vmid $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
-well_note nwell_dnw_ring_vmid [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}] 1.43
+deep_nwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
 kit mcon_draw [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 - 0.115}] [expr {$dnw_x2 - 1.0}] [expr {$dnw_y1 + 0.055}] horz
 kit via1_draw [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 - 0.175}] [expr {$dnw_x2 - 1.0}] [expr {$dnw_y1 + 0.115}]
 kit via2_draw [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 - 0.175}] [expr {$dnw_x2 - 1.0}] [expr {$dnw_y1 + 0.115}]
@@ -464,12 +459,7 @@ set side -1
 half U
 kit via4_draw [X 44.0] [expr {$pmos_top - 0.55}] [X 2.0] [expr {$pmos_top + 1.3}]
 set dnw [list [X 46.0] 42.3 [X 1.2] 70.3]
-box values [um [X 46.0]] 42.3 [um [X 1.2]] 70.3
-units internal
-sky130::deep_nwell_draw
-units microns
-well_note dnw_vmid [X 46.0] 42.3 [X 1.2] 70.3
-well_note nwell_dnw_ring_vmid [expr {[X 46.0] - 0.4}] 41.9 [expr {[X 1.2] + 0.4}] 70.7 1.43
+deep_nwell [X 46.0] 42.3 [X 1.2] 70.3
 kit mcon_draw [X 40.0] [expr {42.3 - 0.115}] [X 3.0] [expr {42.3 + 0.055}] horz
 kit via1_draw [X 40.0] [expr {42.3 - 0.175}] [X 3.0] [expr {42.3 + 0.115}]
 kit via2_draw [X 40.0] [expr {42.3 - 0.175}] [X 3.0] [expr {42.3 + 0.115}]
@@ -755,18 +745,8 @@ dict for {key count} $tap_cuts {
 }
 figure tap_vss_ring_mcon        [expr {$units * [ring_mcons 19.77 4.535] + [ring_mcons 47.7 32.1]}]
 
-foreach net [dict keys $wells] {
-    lassign [dict get $wells $net] area perimeter
-    figure ${net}_area_um2  [format %.1f $area]
-    figure ${net}_perim_um  [format %.1f $perimeter]
-}
-
-select top cell
-lassign [box values] x1 y1 x2 y2
-select clear
-figure core_width_um  [format %.2f [expr {$x2 - $x1}]]
-figure core_height_um [format %.2f [expr {$y2 - $y1}]]
-figure core_area_um2  [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]]
+print_wells 1
+print_size core
 
 gds write cr_core.gds
 quit -noprompt

@@ -191,12 +191,7 @@ set dnw_x1 [expr {$tu_cx - 3.25}]
 set dnw_x2 [expr {$tu_cx + 3.25}]
 set dnw_y1 [expr {$dev_y - 3.57}]
 set dnw_y2 [expr {$dev_y + 3.57}]
-box values [um $dnw_x1] [um $dnw_y1] [um $dnw_x2] [um $dnw_y2]
-units internal
-sky130::deep_nwell_draw
-units microns
-well_note dnw_vmid $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
-well_note nwell_dnw_ring_vmid [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}] 1.43
+deep_nwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
 set dnw_ring [list $tu_cx $dev_y [expr {3.25 + 0.03}] [expr {3.57 + 0.03}]]
 ring_metal {*}$dnw_ring
 ring_corners {*}$dnw_ring
@@ -280,17 +275,8 @@ pin VSS   m3 [expr {$cell_w - 0.3}] $vss_y
 figure timer_segment_um [format "%.3f (nx %d)" $timer_seg $timer_nx]
 figure leg_segment_um   [format "%.3f (nx %d)" $leg_seg $leg_nx]
 
-foreach net [dict keys $wells] {
-    lassign [dict get $wells $net] area perimeter
-    figure ${net}_area_um2  [format %.2f $area]
-    figure ${net}_perim_um  [format %.2f $perimeter]
-}
-
-select top cell
-lassign [box values] x1 y1 x2 y2
-select clear
-figure cell_bbox_um   [format "%.3f %.3f %.3f %.3f" $x1 $y1 $x2 $y2]
-figure cell_area_um2  [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]]
+print_wells 2
+print_size cell
 
 writeall force
 gds write cr_restore.gds

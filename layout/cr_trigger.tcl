@@ -227,12 +227,7 @@ kit via1_draw [expr {$xnf_x + 0.265}] [expr {$reader_y - 0.16}] [expr {$xnf_x + 
 rect m2 [expr {$xnf_x + 0.265}] [expr {$reader_y - 0.16}] [expr {$xnf_x + 1.85}] [expr {$reader_y + 0.16}]
 drop t [expr {$xnf_x + 1.7}] [expr {$reader_y + 0.16}]
 
-box values [um $dnw_x1] [um $dnw_y1] [um $dnw_x2] [um $dnw_y2]
-units internal
-sky130::deep_nwell_draw
-units microns
-well_note dnw_vmid $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
-well_note nwell_dnw_ring_vmid [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}] 1.43
+deep_nwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
 set dnw_ring [list [expr {($dnw_x1 + $dnw_x2) / 2.0}] [expr {($dnw_y1 + $dnw_y2) / 2.0}] \
     [expr {($dnw_x2 - $dnw_x1) / 2.0 + 0.03}] [expr {($dnw_y2 - $dnw_y1) / 2.0 + 0.03}]]
 ring_metal {*}$dnw_ring
@@ -303,19 +298,11 @@ dict for {net xs} $track_x {
 # Figures
 # ==========================================================================
 
-foreach net [dict keys $wells] {
-    lassign [dict get $wells $net] area perimeter
-    figure ${net}_area_um2  [format %.2f $area]
-    figure ${net}_perim_um  [format %.2f $perimeter]
-}
+print_wells 2
 figure res_segment_um [format %.3f $seg]
 figure res_drawn_l_um [format %.2f [expr {40 * $seg}]]
 
-select top cell
-lassign [box values] x1 y1 x2 y2
-select clear
-figure cell_bbox_um   [format "%.3f %.3f %.3f %.3f" $x1 $y1 $x2 $y2]
-figure cell_area_um2  [format %.0f [expr {($x2 - $x1) * ($y2 - $y1)}]]
+print_size cell
 
 writeall force
 gds write cr_trigger.gds
