@@ -141,9 +141,9 @@ can also go down in either order. The stress bench covers every one of
 these cases, starting each order from the settled state of the supply that
 is up first, and adds a TEST pulse on the powered rail, TEST tied to VDD18
 through both ramps, and TEST falling halfway up one. The worst figures are
-1.890 V of gate oxide and 1.890 V of drain-source (stress_oxide and
+1.903 V of gate oxide and 1.903 V of drain-source (stress_oxide and
 stress_ds, section 5). After the ramp the centre node is back within
-36.5 mV of half the rail with VDD18 at 0, 1.62 or 1.98 V (bias_startup).
+57.7 mV of half the rail with VDD18 at 0, 1.62 or 1.98 V (bias_startup).
 
 Every row assumes a VDD33 ramp from 0 to 3.63 V in 100 us or slower. A
 faster ramp leaves VMID behind the rail. In `make crossings` on the
@@ -160,11 +160,11 @@ The comparator holds the pull-ups off, their nodes sit at VSS, and the pin
 draws only its dividers and the comparator's tail (test_pin_current).
 
 TEST may be high while VDD33 ramps. The test path then lifts the clamp
-gates at the foot of the ramp, the clamp draws 109 to 374 mA from a 1 Ohm
+gates at the foot of the ramp, the clamp draws 110 to 378 mA from a 1 Ohm
 supply, and the comparator lets go once VDD33 passes 0.26 to 0.33 V. From
 1.0 V of VDD33 on, the clamp's channel current is at most 0.018 uA
-(test_ramp_current), and VMID ends the ramp within 51 mV of half. TEST
-falling on a powered rail leaves VMID within 30.3 mV of half 100 us later
+(test_ramp_current), and VMID ends the ramp within 81 mV of half. TEST
+falling on a powered rail leaves VMID within 25.8 mV of half 100 us later
 (test_exit_vmid). These figures are ipeak_ma, vrelease, ramp_mv and exit_mv
 of the testramp bench in the CI run of section 5. The stress bench covers
 TEST tied to VDD18 through both ramps and TEST falling halfway up one. If
@@ -426,19 +426,25 @@ on-time is that of T charging through R and C from the level that its floor
 holds it at after the edge, until the upper reader's threshold share of the
 rail, which a DC sweep of T gives with the rail held.
 
-The model bench's figures at each corner, from the CI run of commit 4b6278a
-(section 5), are given in the table below.
+The model bench's figures at each corner, from the CI run of section 5, are
+given in the table below.
 
 | Figure                          | tt 27 C   | ss -40 C  | ff 85 C   |
 |---------------------------------|-----------|-----------|-----------|
-| peak, transistors               | 3.309 V   | 3.522 V   | 3.080 V   |
-| peak, model                     | 3.373 V   | 3.596 V   | 3.130 V   |
-| model_peak (error)              | 1.9 %     | 2.1 %     | 1.6 %     |
-| rail capacitance                | 7.86 pF   | 8.58 pF   | 7.13 pF   |
-| coupled gate share              | 0.497     | 0.510     | 0.481     |
-| RC of the detector              | 1.95 us   | 2.33 us   | 1.58 us   |
-| first inverter's threshold share | 0.415    | 0.409     | 0.421     |
-| on-time, model and transistors  | 1233 and 1180 ns | 1428 and 1392 ns | 1027 and 964 ns |
+| peak, transistors               | 3.094 V   | 3.130 V   | 3.014 V   |
+| peak, model                     | 3.117 V   | 3.145 V   | 3.043 V   |
+| model_peak (error)              | 0.74 %    | 0.49 %    | 0.94 %    |
+| rail capacitance                | 12.3 pF   | 13.1 pF   | 11.6 pF   |
+| coupled gate share              | 0.457     | 0.472     | 0.442     |
+| R of the timer                  | 914 kOhm  | 978 kOhm  | 833 kOhm  |
+| RC of the timer                 | 2.18 us   | 2.57 us   | 1.79 us   |
+| upper reader's threshold share  | 0.809     | 0.773     | 0.842     |
+| lower reader's threshold share  | 0.619     | 0.546     | 0.684     |
+| on-time, model and transistors  | 3493 and 3832 ns | 3463 and 3804 ns | 3394 and 3708 ns |
+
+The model's on-time reads 8 to 9 % short, because it ends when the upper
+reader's output falls through half, and the driver chain holds the gate
+for a few hundred nanoseconds more.
 
 The model bench also prints the bias error (model against transistors at
 85 C), the leakage fit and its error at 3.3 V, and the false-trigger
