@@ -13,6 +13,12 @@ in this document is from one run of `make crossings` on commit 5392346, with
 the core simulated from its extraction and the test switch as its schematic,
 as in the sign-off.
 
+Sections 2 to 4 describe the previous revision, which had an RC detector
+in each half. `make crossings` has not been rerun on the whole-rail
+trigger; section 5 lists the few runs made on it, and
+scripts/crossings.sh now also holds the mismatch and overshoot sweeps of
+the powered zap, which have not been run.
+
 The crossing corners are listed in the table below.
 
 | Corner       | Transistors | R and C | Temperature | VDD33  | VDD18  |
@@ -89,3 +95,19 @@ above the 1.98 V of the invariant, which the specification states for a
 extracted wiring capacitance on VMID (and the well capacitance that the
 top-level diodes count a second time) sets it. Faster ramps, down to 1 us,
 belong to the model's false-trigger map.
+
+## 5. Runs on the whole-rail trigger
+
+Two schematic runs (the core as its SPICE netlist, not extracted) were made
+on the whole-rail trigger outside `make crossings`:
+
+| Bench    | Case                                        | Figure                                      |
+|----------|---------------------------------------------|---------------------------------------------|
+| stress   | ss -40 C, 20 fixed-seed mismatch samples    | largest stress voltage 1.8868 to 1.8897 V (≤ 1.98 V) |
+| fastramp | ss -40 C, VDD18 at 0 V, 10 us ramp to 3.63 V | upper half 1.81 V, lower half 2.47 V, clamp 182 mA |
+
+The 10 us ramp fires the clamp, as the previous revision's false-trigger
+map expects for a ramp that short, and the lower half then goes above the
+invariant; the specification states its rows for ramps of 100 us or
+slower. The 30 us ramp, the ff corner, the extracted core and the crossing
+corners of section 2 were not run on this revision.

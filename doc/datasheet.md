@@ -146,14 +146,18 @@ stress_ds, section 5). After the ramp the centre node is back within
 57.7 mV of half the rail with VDD18 at 0, 1.62 or 1.98 V (bias_startup).
 
 Every row assumes a VDD33 ramp from 0 to 3.63 V in 100 us or slower. A
-faster ramp leaves VMID behind the rail. In `make crossings` on the
-extracted core (doc/crossings.md, section 4, VDD18 at 0 V), a 30 us ramp
-kept each half at 1.852 V or less at ss -40 C and ff 85 C, but a 10 us ramp
-at ss -40 C put 2.19 V across the upper half, above the invariant, although
-the clamp did not fire. The model's false-trigger map (section 9) puts the
-longest 0 to 3.63 V ramp that fires the clamp at 4.3 to 13.4 us over the
-corners and temperatures, so a ramp of 100 us has a margin of more than 7.
-Ramps faster than 30 us are outside the operating conditions.
+faster ramp leaves VMID behind the rail. `make crossings` on the extracted
+core (doc/crossings.md, section 4) was last run on the previous revision,
+with an RC detector in each half, and has not been rerun for the whole-rail
+trigger. On this revision only a schematic run of its fast-ramp bench was
+made, at ss -40 C with VDD18 at 0 V: a 10 us ramp put 1.81 V across the
+upper half and 2.47 V across the lower, above the invariant, while the
+clamp drew 182 mA. The model's false-trigger map (section 9, also of the
+previous revision) put the longest 0 to 3.63 V ramp that fires the clamp at
+4.3 to 13.4 us over the corners and temperatures; the schematic run above
+agrees with it at 10 us, and a ramp of 100 us had a margin of more than 7
+there. Ramps faster than 100 us
+are outside the operating conditions.
 
 TEST raised on a powered rail (VDD33 at 2.97 or 3.63 V) turns nothing on.
 The comparator holds the pull-ups off, their nodes sit at VSS, and the pin
@@ -235,9 +239,18 @@ from signoff/cr_core.toml, and the others from signoff/cloak_rail.toml. The
 clamp current of ramp_current, step_current and test_ramp_current is the
 channel current of the MN_BOT devices, summed through the run's netlist, so
 displacement current in the SC wiring does not count. The live rows marked
-open are listed in signoff/pending. Only the upper half fires on a powered
-rail, and through 1 Ohm the rail stays at 4.26 to 4.92 V, so the powered
-zap is met only on a stiff supply.
+open are listed in signoff/pending. The whole-rail trigger fires both
+halves in every powered zap of the run: the gate oxide, the return of VMID
+and the supply's return are met at every corner, temperature and supply
+resistance. The rail peaks at 4.21 to 4.94 V in 16 of the 18 powered zaps
+and at 5.04 V at ff -40 C through 10 and 100 Ohm, set in the first
+nanosecond by the lift's pass switch and the gates' coupling
+(doc/failures.md, sections 36 to 38). The hbmlive bench runs each event at
+maximum time steps of 10 and 5 ns. At tt -40 C through 100 Ohm both runs
+leave VMID within 67 mV of half, but their end states differ by 24 mV
+(10.6 mV at ss -40 C through 100 Ohm), above the project's 10 mV for a
+figure that does not depend on the step (live_vmid_step, open); in the
+other 16 zaps they differ by less than 2 mV.
 
 ## 6. Test-mode procedure
 
