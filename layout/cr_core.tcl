@@ -627,15 +627,20 @@ set x [expr {$lift_x + 1.58}]
 v23 $x 137.9
 rect m2 [expr {$x - 0.15}] 137.7 [expr {$x + 0.15}] [expr {$strip_y + 0.6}]
 
+# From an m3 riser at x down to m1 at y, along to the restore cell's pin at
+# xr and up on m2 into the strip
+proc to_restore {x y xr} {
+    kit via2_draw [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
+    kit via1_draw [expr {$x - 0.13}] [expr {$y + 0.07}] [expr {$x + 0.13}] [expr {$y + 0.33}]
+    rect m1 $xr $y [expr {$x + 0.2}] [expr {$y + 0.4}]
+    kit via1_draw [expr {$xr - 0.13}] [expr {$y + 0.07}] [expr {$xr + 0.13}] [expr {$y + 0.33}]
+    rect m2 [expr {$xr - 0.15}] $y [expr {$xr + 0.15}] [expr {$::strip_y + 0.6}]
+}
+
 # ---- GT to the restore cell ----
 set x 126.0
 rect m3 [expr {$x - 0.2}] 103.6 [expr {$x + 0.2}] 139.2
-kit via2_draw [expr {$x - 0.2}] 138.8 [expr {$x + 0.2}] 139.2
-kit via1_draw [expr {$x - 0.13}] 138.87 [expr {$x + 0.13}] 139.13
-set xr [expr {$restore_x + 58.5}]
-rect m1 $xr 138.8 [expr {$x + 0.2}] 139.2
-kit via1_draw [expr {$xr - 0.13}] 138.87 [expr {$xr + 0.13}] 139.13
-rect m2 [expr {$xr - 0.15}] 138.8 [expr {$xr + 0.15}] [expr {$strip_y + 0.6}]
+to_restore $x 138.8 [expr {$restore_x + 58.5}]
 
 # ---- GT to the kick array ----
 set x 300.0
@@ -653,12 +658,7 @@ rect m4 [expr {$x - 0.3}] [expr {$bar_k - 0.5}] [expr {$kick_x + 10.0}] [expr {$
 rect m3 240.0 103.6 243.0 [expr {$strip_y + 0.2}]
 rect m3 240.0 140.4 [expr {$lift_x + 12.5}] [expr {$strip_y + 0.2}]
 set x 240.6
-kit via2_draw [expr {$x - 0.2}] 139.7 [expr {$x + 0.2}] 140.1
-kit via1_draw [expr {$x - 0.13}] 139.77 [expr {$x + 0.13}] 140.03
-set xr [expr {$restore_x + 108.5}]
-rect m1 $xr 139.7 [expr {$x + 0.2}] 140.1
-kit via1_draw [expr {$xr - 0.13}] 139.77 [expr {$xr + 0.13}] 140.03
-rect m2 [expr {$xr - 0.15}] 139.7 [expr {$xr + 0.15}] [expr {$strip_y + 0.6}]
+to_restore $x 139.7 [expr {$restore_x + 108.5}]
 
 # ---- TH from the trigger to the lift's sink ----
 set x [expr {$trig_x + 24.425}]

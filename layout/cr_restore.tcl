@@ -21,6 +21,16 @@ proc m2v {x y1 y2} {
     rect m2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
+# A resistor end on m2 down to a band (via2) or to a track (via2 and via3)
+proc end_to_band {x band_y} {
+    m2v $x [expr {$band_y - 0.3}] $::res_contact_y
+    v2 $x $band_y
+}
+proc end_to_track {x} {
+    m2v $x [expr {$::track_y - 0.2}] $::res_contact_y
+    v23 $x $::track_y
+}
+
 # ==========================================================================
 # Floor plan
 # ==========================================================================
@@ -176,13 +186,11 @@ v1 13.355 11.0
 
 # XRU to VMID
 set x [lindex $ru_ends 0]
-m2v $x [expr {$vmid_y - 0.3}] $res_contact_y
-v2 $x $vmid_y
+end_to_band $x $vmid_y
 
 # XRTU to the tu track
 set x [lindex $rtu_ends 1]
-m2v $x [expr {$track_y - 0.2}] $res_contact_y
-v23 $x $track_y
+end_to_track $x
 
 # XTU in a deep n-well whose p-well and well both sit on VMID
 set tu_cx 60.0
@@ -217,17 +225,14 @@ v1 123.145 11.0
 
 # XRL to VSS, tapping the joined ring sides on the way down
 set x [lindex $rl_ends 1]
-m2v $x [expr {$vss_y - 0.3}] $res_contact_y
-v2 $x $vss_y
+end_to_band $x $vss_y
 v1 $x $ring_y
 
 # XRTL to VMID and to the tl track
 set x [lindex $rtl_ends 0]
-m2v $x [expr {$vmid_y - 0.3}] $res_contact_y
-v2 $x $vmid_y
+end_to_band $x $vmid_y
 set x [lindex $rtl_ends 1]
-m2v $x [expr {$track_y - 0.2}] $res_contact_y
-v23 $x $track_y
+end_to_track $x
 
 # XTL on the substrate
 timer_nfet XTL 110.0 $dev_y 2.75 $vss_y GB
