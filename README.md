@@ -92,8 +92,8 @@ The macro has four ports, listed in the table below.
 
 The table below gives the worst figure of each row of the specification and
 of the project's own rows, from `signoff run signoff/cloak_rail.toml` in the
-CI run of commit 4b6278a (fresh clone with an empty HOME, `bash .ci/run`,
-17 min 25 s on eight cores). Corners are tt
+CI run of commit 344b09f (fresh clone with an empty HOME, `bash .ci/run`,
+10 min 35 s on eight cores). Corners are tt
 27 C at 3.3 V, ss -40 C at 2.97 V with high R and C, and ff 85 C at 3.63 V
 with low R and C. Rows with temperatures, supplies or supply resistances of
 their own add those at every corner. Every run simulates the extracted core
@@ -103,34 +103,35 @@ labels these runs "schematic" because of that undrawn block.
 
 | Row                   | Limit      | Extracted core | Where                              |
 |-----------------------|------------|----------------|------------------------------------|
-| stress_oxide          | ≤ 1.98 V   | 1.890 V        | ff -40 C, 3.63 V, VDD18 1.98 V     |
-| stress_ds             | ≤ 1.98 V   | 1.890 V        | ff -40 C, 3.63 V, VDD18 1.98 V     |
-| bias_startup          | ≤ 165 mV   | 36.5 mV        | ss 85 C, 2.97 V, VDD18 0 V         |
-| idd_typ               | ≤ 200 nA   | 4.54 nA        | tt 27 C, 3.3 V                     |
-| leak_hot              | ≤ 2000 nA  | 118 nA         | ff 85 C, 3.63 V                    |
-| leak_hot_stretch      | ≤ 500 nA   | 118 nA         | ff 85 C, 3.63 V                    |
-| hbm_peak_tt           | ≤ 5.0 V    | 3.31 V         | tt                                 |
-| hbm_peak              | ≤ 5.0 V    | 3.52 V         | ss -40 C                           |
-| hbm_oxide             | ≤ 3.6 V    | 2.06 V         | ss -40 C                           |
-| hbm4k_peak (stretch)  | ≤ 6.0 V    | 4.46 V         | tt                                 |
-| on_time               | ≥ 600 ns   | 964 ns         | ff                                 |
-| ramp_current          | ≤ 100 uA   | 0.017 uA       | ss 85 C, VDD18 1.98 V              |
-| step_current          | ≤ 100 uA   | 0.020 uA       | ss 85 C, VDD18 1.62 V              |
+| stress_oxide          | ≤ 1.98 V   | 1.903 V        | tt -40 C, 3.63 V, VDD18 1.98 V     |
+| stress_ds             | ≤ 1.98 V   | 1.903 V        | tt -40 C, 3.63 V, VDD18 1.98 V     |
+| bias_startup          | ≤ 165 mV   | 57.7 mV        | tt -40 C, 3.63 V, VDD18 0 V        |
+| idd_typ               | ≤ 200 nA   | 5.75 nA        | tt 27 C, 3.3 V                     |
+| leak_hot              | ≤ 2000 nA  | 239 nA         | ff 85 C, 3.63 V                    |
+| leak_hot_stretch      | ≤ 500 nA   | 239 nA         | ff 85 C, 3.63 V                    |
+| hbm_peak_tt           | ≤ 5.0 V    | 3.094 V        | tt                                 |
+| hbm_peak              | ≤ 5.0 V    | 3.428 V        | ss 85 C                            |
+| hbm_oxide             | ≤ 3.6 V    | 2.364 V        | ss -40 C                           |
+| hbm4k_peak (stretch)  | ≤ 6.0 V    | 4.458 V        | tt                                 |
+| on_time               | ≥ 600 ns   | 3708 ns        | ff                                 |
+| ramp_current          | ≤ 100 uA   | 0.062 uA       | ff 85 C, 3.63 V, VDD18 1.62 V      |
+| step_current          | ≤ 100 uA   | 2.76 uA        | ff 85 C, 3.3 V, VDD18 1.62 V       |
 | test_on               | ≥ 20 mA    | 130 mA         | ff (VDD18 1.98 V)                  |
-| bias_error            | ≤ 165 mV   | 29.4 mV        | ss 85 C, 2.97 V, 20 samples        |
-| model_peak            | ≤ 10 %     | 2.10 %         | ss                                 |
+| bias_error            | ≤ 165 mV   | 35.2 mV        | ss 85 C, 2.97 V, 20 samples        |
+| model_peak            | ≤ 10 %     | 0.936 %        | ff                                 |
 | test_oxide            | ≤ 1.98 V   | 1.814 V        | ss, VDD18 1.98 V                   |
 | test_ds               | ≤ 1.98 V   | 1.851 V        | ss, VDD18 1.98 V                   |
 | test_pin_current      | ≤ 7 uA     | 5.99 uA        | ff -40 C, 3.63 V, VDD18 1.98 V     |
 | test_ramp_current     | ≤ 100 uA   | 0.018 uA       | ss 85 C, VDD18 1.98 V              |
-| test_exit_vmid        | ≤ 165 mV   | 30.3 mV        | ss -40 C, VDD18 1.98 V             |
-| hbmneg_peak           | ≤ 5.0 V    | 1.05 V         | ss -40 C                           |
-| hbmneg_oxide          | ≤ 3.6 V    | 0.60 V         | ss -40 C                           |
-| live_peak             | ≤ 5.0 V    | 12.78 V (open) | ff -40 C, 100 Ohm                  |
-| live_oxide            | ≤ 3.6 V    | 6.76 V (open)  | tt -40 C, 100 Ohm                  |
-| live_vmid             | ≤ 165 mV   | 205 mV (open)  | ss -40 C, 10 Ohm                   |
-| live_supply           | ≤ 1 uA     | 0.008 uA       | ss 85 C, 10 Ohm                    |
-| core_clamp_voltage    | ≤ 3.6 V    | 3.46 V         | ss, core alone at 1.33 A           |
+| test_exit_vmid        | ≤ 165 mV   | 25.8 mV        | ss -40 C, VDD18 1.62 V             |
+| hbmneg_peak           | ≤ 5.0 V    | 1.051 V        | ss -40 C                           |
+| hbmneg_oxide          | ≤ 3.6 V    | 0.892 V        | ss -40 C                           |
+| live_peak             | ≤ 5.0 V    | 5.042 V, open  | ff -40 C, 10 Ohm                   |
+| live_oxide            | ≤ 3.6 V    | 3.389 V        | ff -40 C, 1 Ohm                    |
+| live_vmid             | ≤ 165 mV   | 147 mV         | ss -40 C, 1 Ohm                    |
+| live_supply           | ≤ 1 uA     | 0.0024 uA      | ff -40 C, 1 Ohm                    |
+| live_vmid_step        | ≤ 10 mV    | 24.2 mV, open  | tt -40 C, 100 Ohm                  |
+| core_clamp_voltage    | ≤ 3.6 V    | 2.858 V        | ss, core alone at 1.33 A           |
 
 The rows below model_peak are the project's own. test_oxide and test_ds hold
 test mode to the stress limit at the top of the VDD18 range.
@@ -202,9 +203,10 @@ make check
 signoff/cr_core.toml. It fails unless each verdict is PASS or OPEN. One
 bench at one corner runs with `make sim BENCH=hbm CORNER=tt`.
 `make crossings` and `make map` run the records of doc/crossings.md and
-doc/model_map.md outside CI. In the CI run of commit 4b6278a, `make check`
-ended SIGNOFF OPEN for signoff/cloak_rail.toml (the powered-zap rows of
-signoff/pending) and SIGNOFF PASS for signoff/cr_core.toml.
+doc/model_map.md outside CI. In the CI run of commit 344b09f, `make check`
+ended SIGNOFF OPEN for signoff/cloak_rail.toml (live_peak and
+live_vmid_step, both in signoff/pending) and SIGNOFF PASS for
+signoff/cr_core.toml.
 
 ## 6. Files
 

@@ -15,9 +15,12 @@ as in the sign-off.
 
 Sections 2 to 4 describe the previous revision, which had an RC detector
 in each half. `make crossings` has not been rerun on the whole-rail
-trigger; section 5 lists the few runs made on it, and
-scripts/crossings.sh now also holds the mismatch and overshoot sweeps of
-the powered zap, which have not been run.
+trigger; section 5 lists the few runs made on it. scripts/crossings.sh
+now also holds mismatch runs of the powered zap and of the stress bench
+on the extracted core, which have not been run (section 5 has a schematic
+run of the stress bench with mismatch), and the held-overshoot sweep,
+whose figures in section 5 come from the same commands run outside the
+script.
 
 The crossing corners are listed in the table below.
 
@@ -98,8 +101,9 @@ belong to the model's false-trigger map.
 
 ## 5. Runs on the whole-rail trigger
 
-Two schematic runs (the core as its SPICE netlist, not extracted) were made
-on the whole-rail trigger outside `make crossings`:
+Two schematic runs (the core as its SPICE netlist, not extracted) and one
+run on the extracted core were made on the whole-rail trigger outside
+`make crossings`:
 
 | Bench    | Case                                        | Figure                                      |
 |----------|---------------------------------------------|---------------------------------------------|
@@ -109,5 +113,22 @@ on the whole-rail trigger outside `make crossings`:
 The 10 us ramp fires the clamp, as the previous revision's false-trigger
 map expects for a ramp that short, and the lower half then goes above the
 invariant; the specification states its rows for ramps of 100 us or
-slower. The 30 us ramp, the ff corner, the extracted core and the crossing
-corners of section 2 were not run on this revision.
+slower. The 30 us ramp, the ff corner, the fast ramp on the extracted core
+and the crossing corners of section 2 were not run on this revision.
+
+The held supply overshoot was run on commit 344b09f on the extracted
+core, as in the sign-off, with `signoff sim crossings/crossings.toml overshoot --corner
+CORNER --at dv=0.6,0.8,1.0,1.2,1.4 --at temp=-40,85` at tt (3.3 V), ss
+(2.97 V) and ff (3.63 V): VDD33 steps by dv in 1 ns and is held. The
+table gives the supply current 1 us after the step (mA).
+
+| dv    | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|-------|----------|---------|----------|---------|----------|---------|
+| 0.6 V | 0.0005   | 0.0037  | 0.0004   | 0.0015  | 0.0006   | 0.0077  |
+| 0.8 V | 0.0009   | 0.047   | 0.0007   | 0.038   | 0.0020   | 0.058   |
+| 1.0 V | 0.0045   | 166.6   | 0.0017   | 142.0   | 0.046    | 9.8     |
+| 1.2 V | 0.063    | 210.6   | 0.056    | 401.0   | 0.068    | 174.7   |
+| 1.4 V | 353.1    | 466.7   | 176.9    | 544.7   | 0.153    | 347.8   |
+
+In every case the supply current 39 us after the step is at most 3.4 uA,
+so the clamp lets go while the overshoot is held.

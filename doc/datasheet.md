@@ -159,6 +159,17 @@ agrees with it at 10 us, and a ramp of 100 us had a margin of more than 7
 there. Ramps faster than 100 us
 are outside the operating conditions.
 
+Once fired, the clamp holds its gates for 3.7 to 3.8 us: the on_time row's
+figures in the CI run of section 5 are 3832 ns at tt, 3804 ns at ss and
+3708 ns at ff, and 3832 ns is the longest. A step of the supply in 1 ns,
+held, starts the clamp only from 1.0 V above the rail: in the overshoot
+bench on the extracted core (doc/crossings.md, section 5), no step of
+0.8 V or less started it at tt, ss or ff, at -40 or 85 C; 1.0 V started it
+at 85 C at every corner (142 mA at ss from 2.97 V, 167 mA at tt, 9.8 mA at
+ff), and at -40 C it took 1.4 V at tt and ss and 1.4 V did not start it at
+ff. In every case the supply current 39 us after the step, with the
+overshoot still held, was at most 3.4 uA.
+
 TEST raised on a powered rail (VDD33 at 2.97 or 3.63 V) turns nothing on.
 The comparator holds the pull-ups off, their nodes sit at VSS, and the pin
 draws only its dividers and the comparator's tail (test_pin_current).
@@ -167,7 +178,7 @@ TEST may be high while VDD33 ramps. The test path then lifts the clamp
 gates at the foot of the ramp, the clamp draws 110 to 378 mA from a 1 Ohm
 supply, and the comparator lets go once VDD33 passes 0.26 to 0.33 V. From
 1.0 V of VDD33 on, the clamp's channel current is at most 0.018 uA
-(test_ramp_current), and VMID ends the ramp within 81 mV of half. TEST
+(test_ramp_current), and VMID ends the ramp within 80.3 mV of half. TEST
 falling on a powered rail leaves VMID within 25.8 mV of half 100 us later
 (test_exit_vmid). These figures are ipeak_ma, vrelease, ramp_mv and exit_mv
 of the testramp bench in the CI run of section 5. The stress bench covers
@@ -184,9 +195,9 @@ The tester must still:
 
 ## 5. Electrical characteristics
 
-Every figure below comes from the CI run of commit 4b6278a (`bash .ci/run`
+Every figure below comes from the CI run of commit 344b09f (`bash .ci/run`
 on a fresh clone, which runs `signoff run signoff/cloak_rail.toml`, ending
-SIGNOFF OPEN with the powered-zap rows open, and `signoff run
+SIGNOFF OPEN with live_peak and live_vmid_step open, and `signoff run
 signoff/cr_core.toml`, ending SIGNOFF PASS). The typical column is the worse
 of a row's figures at the tt corner of the same run.
 
@@ -205,34 +216,35 @@ below.
 
 | Row                | Condition                                                          | Limit      | Worst     | Corner of the worst            | Typical (tt) | Source    |
 |--------------------|--------------------------------------------------------------------|------------|-----------|--------------------------------|--------------|-----------|
-| stress_oxide       | gate oxide, both power orders up and down, TEST high through a ramp and falling halfway up one, 3.63 V, VDD18 1.62 and 1.98 V, -40 and 85 C | ≤ 1.98 V   | 1.890 V   | ff -40 C, VDD18 1.98 V         | 1.889 V      | extracted |
-| stress_ds          | drain-source, as stress_oxide                                      | ≤ 1.98 V   | 1.890 V   | ff -40 C, VDD18 1.98 V         | 1.889 V      | extracted |
-| bias_startup       | VMID error after the 100 us ramp, 2.97 and 3.63 V, VDD18 0, 1.62, 1.98 V | ≤ 165 mV   | 36.5 mV   | ss 85 C, 2.97 V, VDD18 0 V     | 36.0 mV      | extracted |
-| idd_typ            | VDD33 plus VDD18, 3.3 V, 27 C, TEST low                            | ≤ 200 nA   | 4.54 nA   | tt                             | 4.54 nA      | extracted |
-| leak_hot           | VDD33 plus VDD18, 3.63 V, 85 C, TEST low                           | ≤ 2000 nA  | 118 nA    | ff                             | (ff only)    | extracted |
-| leak_hot_stretch   | as leak_hot, stretch                                               | ≤ 500 nA   | 118 nA    | ff                             | (ff only)    | extracted |
-| hbm_peak_tt        | 2 kV HBM, peak VDD33 pin voltage                                   | ≤ 5.0 V    | 3.31 V    | tt                             | 3.31 V       | extracted |
-| hbm_peak           | 2 kV HBM, -40 and 85 C                                             | ≤ 5.0 V    | 3.52 V    | ss -40 C                       | 3.42 V       | extracted |
-| hbm_oxide          | largest gate oxide in the 2 kV zap                                 | ≤ 3.6 V    | 2.06 V    | ss -40 C                       | 1.94 V       | extracted |
-| hbm4k_peak         | 4 kV HBM, stretch                                                  | ≤ 6.0 V    | 4.46 V    | tt                             | 4.46 V       | extracted |
-| on_time            | gate drive above half its peak after a 5 V, 10 ns edge             | ≥ 600 ns   | 964 ns    | ff                             | 1180 ns      | extracted |
-| ramp_current       | clamp channel current, 0 to 3.63 V in 100 us, and 20 us after test exit | ≤ 100 uA   | 0.017 uA  | ss 85 C, VDD18 1.98 V          | 0.016 uA     | extracted |
-| step_current       | clamp channel current, 3.3 to 3.6 V in 1 ns                        | ≤ 100 uA   | 0.020 uA  | ss 85 C, VDD18 1.62 V          | 0.018 uA     | extracted |
-| test_on            | clamp current, TEST high, 0.2 V forced on VDD33                    | ≥ 20 mA    | 130 mA    | ff (85 C, VDD18 1.98 V)        | 167 mA       | extracted |
-| bias_error         | VMID error at 85 C, 2.97 and 3.63 V, 20 mismatch samples           | ≤ 165 mV   | 29.4 mV   | ss 85 C, 2.97 V                | 26.8 mV      | extracted |
-| model_peak         | model against transistors, 2 kV peak rail voltage                  | ≤ 10 %     | 2.10 %    | ss                             | 1.93 %       | model and extracted |
-| test_oxide         | gate oxide in test mode, VDD18 1.98 V                              | ≤ 1.98 V   | 1.814 V   | ss                             | 1.784 V      | extracted |
-| test_ds            | drain-source in test mode, VDD18 1.98 V                            | ≤ 1.98 V   | 1.851 V   | ss                             | 1.821 V      | extracted |
-| test_pin_current   | TEST pin current, TEST high on VDD33 at 2.97 and 3.63 V, VDD18 1.98 V, -40 and 85 C | ≤ 7 uA     | 5.99 uA   | ff -40 C, 3.63 V               | 5.28 uA      | extracted |
+| stress_oxide       | gate oxide, both power orders up and down, TEST high through a ramp and falling halfway up one, 3.63 V, VDD18 1.62 and 1.98 V, -40 and 85 C | ≤ 1.98 V   | 1.903 V   | tt -40 C, 3.63 V, VDD18 1.98 V | 1.903 V      | extracted |
+| stress_ds          | drain-source, as stress_oxide                                      | ≤ 1.98 V   | 1.903 V   | tt -40 C, 3.63 V, VDD18 1.98 V | 1.903 V      | extracted |
+| bias_startup       | VMID error after the 100 us ramp, 2.97 and 3.63 V, VDD18 0, 1.62, 1.98 V | ≤ 165 mV   | 57.7 mV   | tt -40 C, 3.63 V, VDD18 0 V    | 57.7 mV      | extracted |
+| idd_typ            | VDD33 plus VDD18, 3.3 V, 27 C, TEST low                            | ≤ 200 nA   | 5.75 nA   | tt 27 C, 3.3 V                 | 5.75 nA      | extracted |
+| leak_hot           | VDD33 plus VDD18, 3.63 V, 85 C, TEST low                           | ≤ 2000 nA  | 239 nA    | ff 85 C, 3.63 V                | (ff only)    | extracted |
+| leak_hot_stretch   | as leak_hot, stretch                                               | ≤ 500 nA   | 239 nA    | ff 85 C, 3.63 V                | (ff only)    | extracted |
+| hbm_peak_tt        | 2 kV HBM, peak VDD33 pin voltage                                   | ≤ 5.0 V    | 3.094 V   | tt                             | 3.094 V      | extracted |
+| hbm_peak           | 2 kV HBM, -40 and 85 C                                             | ≤ 5.0 V    | 3.428 V   | ss 85 C                        | 3.222 V      | extracted |
+| hbm_oxide          | largest gate oxide in the 2 kV zap                                 | ≤ 3.6 V    | 2.364 V   | ss -40 C                       | 2.265 V      | extracted |
+| hbm4k_peak         | 4 kV HBM, stretch                                                  | ≤ 6.0 V    | 4.458 V   | tt                             | 4.458 V      | extracted |
+| on_time            | gate drive above half its peak after a 5 V, 10 ns edge             | ≥ 600 ns   | 3708 ns   | ff                             | 3832 ns      | extracted |
+| ramp_current       | clamp channel current, 0 to 3.63 V in 100 us, and 20 us after test exit | ≤ 100 uA   | 0.062 uA  | ff 85 C, 3.63 V, VDD18 1.62 V  | 0.028 uA     | extracted |
+| step_current       | clamp channel current, 3.3 to 3.6 V in 1 ns                        | ≤ 100 uA   | 2.76 uA   | ff 85 C, 3.3 V, VDD18 1.62 V   | 2.48 uA      | extracted |
+| test_on            | clamp current, TEST high, 0.2 V forced on VDD33                    | ≥ 20 mA    | 130 mA    | ff                             | 167 mA       | extracted |
+| bias_error         | VMID error at 85 C, 2.97 and 3.63 V, 20 mismatch samples           | ≤ 165 mV   | 35.2 mV   | ss 85 C, 2.97 V, 20 samples    | 16.8 mV      | extracted |
+| model_peak         | model against transistors, 2 kV peak rail voltage                  | ≤ 10 %     | 0.936 %   | ff                             | 0.740 %      | model and extracted |
+| test_oxide         | gate oxide in test mode, VDD18 1.98 V                              | ≤ 1.98 V   | 1.814 V   | ss, VDD18 1.98 V               | 1.784 V      | extracted |
+| test_ds            | drain-source in test mode, VDD18 1.98 V                            | ≤ 1.98 V   | 1.851 V   | ss, VDD18 1.98 V               | 1.821 V      | extracted |
+| test_pin_current   | TEST pin current, TEST high on VDD33 at 2.97 and 3.63 V, VDD18 1.98 V, -40 and 85 C | ≤ 7 uA     | 5.99 uA   | ff -40 C, 3.63 V, VDD18 1.98 V | 5.28 uA      | extracted |
 | test_ramp_current  | clamp channel current once VDD33 passes 1.0 V, TEST tied to VDD18 through the 100 us ramp | ≤ 100 uA   | 0.018 uA  | ss 85 C, VDD18 1.98 V          | 0.016 uA     | extracted |
-| test_exit_vmid     | VMID error 100 us after TEST falls on a powered rail               | ≤ 165 mV   | 30.3 mV   | ss -40 C, VDD18 1.98 V         | 5.8 mV       | extracted |
-| hbmneg_peak        | 2 kV HBM of VSS against VDD33, peak magnitude                      | ≤ 5.0 V    | 1.05 V    | ss -40 C                       | 1.05 V       | extracted |
-| hbmneg_oxide       | largest gate oxide in the negative zap                             | ≤ 3.6 V    | 0.60 V    | ss -40 C                       | 0.57 V       | extracted |
-| live_peak          | 2 kV HBM into VDD33 powered through 1, 10 and 100 Ohm, -40 and 85 C | ≤ 5.0 V    | 12.78 V, open | ff -40 C, 100 Ohm          | 11.72 V      | extracted |
-| live_oxide         | largest gate oxide in that zap                                     | ≤ 3.6 V    | 6.76 V, open  | tt -40 C, 100 Ohm          | 6.76 V       | extracted |
-| live_vmid          | VMID error 100 to 110 us after that zap                            | ≤ 165 mV   | 205 mV, open  | ss -40 C, 10 Ohm           | 107 mV       | extracted |
-| live_supply        | change of the VDD33 current from before that zap to 100 us after it | ≤ 1 uA     | 0.008 uA  | ss 85 C, 10 Ohm                | 0.001 uA     | extracted |
-| core_clamp_voltage | core alone, 1.33 A into VDD33                                      | ≤ 3.6 V    | 3.46 V    | ss                             | 3.24 V       | extracted |
+| test_exit_vmid     | VMID error 100 us after TEST falls on a powered rail               | ≤ 165 mV   | 25.8 mV   | ss -40 C, VDD18 1.62 V         | 3.32 mV      | extracted |
+| hbmneg_peak        | 2 kV HBM of VSS against VDD33, peak magnitude                      | ≤ 5.0 V    | 1.051 V   | ss -40 C                       | 1.049 V      | extracted |
+| hbmneg_oxide       | largest gate oxide in the negative zap                             | ≤ 3.6 V    | 0.892 V   | ss -40 C                       | 0.885 V      | extracted |
+| live_peak          | 2 kV HBM into VDD33 powered through 1, 10 and 100 Ohm, -40 and 85 C | ≤ 5.0 V    | 5.042 V, open | ff -40 C, 10 Ohm               | 4.766 V      | extracted |
+| live_oxide         | largest gate oxide in that zap                                     | ≤ 3.6 V    | 3.389 V   | ff -40 C, 1 Ohm                | 3.136 V      | extracted |
+| live_vmid          | VMID error 100 to 110 us after that zap                            | ≤ 165 mV   | 147 mV    | ss -40 C, 1 Ohm                | 102 mV       | extracted |
+| live_supply        | change of the VDD33 current from before that zap to 100 us after it | ≤ 1 uA     | 0.0024 uA | ff -40 C, 1 Ohm                | 0.0009 uA    | extracted |
+| live_vmid_step     | change of live_vmid when the recovery's maximum time step is halved | ≤ 10 mV    | 24.2 mV, open | tt -40 C, 100 Ohm              | 24.2 mV      | extracted |
+| core_clamp_voltage | core alone, 1.33 A into VDD33                                      | ≤ 3.6 V    | 2.858 V   | ss                             | 2.783 V      | extracted |
 
 The rows from test_oxide down are the project's own. core_clamp_voltage is
 from signoff/cr_core.toml, and the others from signoff/cloak_rail.toml. The
@@ -367,8 +379,9 @@ The curves of the macro are listed in the table below.
 
 `make zap-png` runs `signoff sim signoff/cloak_rail.toml hbm --corner tt -j 1
 --out build/zap_png` and draws doc/zap_2kv.png from its zap.raw with
-scripts/plot_zap.py. In that run the pin peaks at 3.30 V, 0.74 ns into the
-zap, and from 1 ns on GT - VMID and GB stay above 0.8 V to the end of the
+scripts/plot_zap.py. In that run, on commit 344b09f, the pin rises to
+2.43 V in the first 0.82 ns, peaks at 3.09 V at the end of the 10 ns edge,
+and from 1 ns on GT - VMID and GB stay above 0.8 V to the end of the
 200 ns. The model curves are drawn by `make map` (section 9), each with the
 transistor runs that check it, and are of the previous revision.
 
