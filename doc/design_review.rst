@@ -482,27 +482,66 @@ belong to work that has not started, and each stands in signoff/pending.
      - Severity
      - Finding
      - Pending item
-   * - RX-1 to RX-4
-     - high to low
-     - Diode units with the kit's ESD series resistance, metal on the zap
-       path as wire loads, the pad leakage row in place of the overdrive
-       row, and the VDD18 step from 1.68 to 1.98 V.
-     - rx_pad_protection
+   * - RX-1
+     - high
+     - The zap rows could not fail an undersized diode; the units need
+       the kit's ESD series resistance.
+     - rx_pad_protection (a zap row that an undersized diode fails)
+   * - RX-2
+     - medium
+     - The 3.6 V split had no margin and left out the metal of the VSS
+       return and the RXIN run.
+     - rx_pad_protection (wire loads on the zap path)
+   * - RX-3
+     - medium
+     - rx_overdrive measured the kit's sidewall emission coefficient
+       rather than the design; a pad leakage row replaces it.
+     - rx_pad_protection (pad leakage row)
+   * - RX-4
+     - low
+     - The VDD18 step case from 1.8 V takes VDD18 to 2.1 V, above 1.98 V;
+       the step runs from 1.68 to 1.98 V.
+     - rx_pad_protection (clamp18_step)
    * - INT-1
      - high
      - The test switch and the macro's top level are not drawn, and there
        is no pin map or abstract.
      - macro_layout
-   * - DR-26 to DR-28
-     - high to medium
-     - A part brought down from a powered rail does not enter test mode
-       (SENSE keeps its inner nodes' charge), test mode holds the rail
-       through the supply's resistance, and a rail held low turns test
-       mode on by leakage.
-     - test_path_review
-   * - INT-2 to INT-6
-     - medium to low
-     - Connection rules for TEST and VDD18, the tester's window for a
-       stated wiring, one wiring table, one ramp rule, and every figure
-       with its run and conditions in the datasheet.
+   * - DR-26
+     - high
+     - Test mode holds the rail through the supply's resistance: through
+       100 Ohm the rail never reaches the release level while TEST is
+       high.
+     - test_path_review (testramp through 10 and 100 Ohm)
+   * - DR-27
+     - high
+     - A part brought down from a powered rail does not enter test mode:
+       SENSE keeps its inner nodes' charge.
+     - test_path_review (test_on entered from a powered rail, with mismatch)
+   * - DR-28
+     - medium
+     - A rail held low (0.4 to 0.8 V) with TEST high turns test mode on
+       by leakage at ff 85 C.
+     - test_path_review (rail held at 0.4 and 0.8 V, clamp current at most 100 uA)
+   * - INT-2
+     - medium
+     - TEST and VDD18 have no connection rules.
+     - datasheet_integration
+   * - INT-3
+     - medium
+     - The tester's pass window is set for one stated wiring only.
+     - datasheet_integration
+   * - INT-4
+     - medium
+     - The wiring budget is given three ways, and whether SC and the taps
+       may be merged before the VSS pad is not stated.
+     - datasheet_integration
+   * - INT-5
+     - medium
+     - The ramp ratings disagree between the table and the text.
+     - datasheet_integration
+   * - INT-6
+     - low
+     - Figures disagree between documents or lack their run and
+       conditions.
      - datasheet_integration
