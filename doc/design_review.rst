@@ -411,7 +411,7 @@ own rows cover them.
      - low
      - The window runs to 12 us, and a gate still on at its end leaves the
        row unmeasured, which fails it. The datasheet gives the longest
-       on-time and the smallest held overshoot that starts the clamp.
+       on-time and the supply current after a held overshoot.
      - on_time; the overshoot bench of crossings/crossings.toml (outside
        CI).
    * - RV-a

@@ -161,14 +161,12 @@ are outside the operating conditions.
 
 Once fired, the clamp holds its gates for 3.7 to 3.8 us: the on_time row's
 figures in the CI run of section 5 are 3832 ns at tt, 3804 ns at ss and
-3708 ns at ff, and 3832 ns is the longest. A step of the supply in 1 ns,
-held, starts the clamp only from 1.0 V above the rail: in the overshoot
-bench on the extracted core (doc/crossings.md, section 5), no step of
-0.8 V or less started it at tt, ss or ff, at -40 or 85 C; 1.0 V started it
-at 85 C at every corner (142 mA at ss from 2.97 V, 167 mA at tt, 9.8 mA at
-ff), and at -40 C it took 1.4 V at tt and ss and 1.4 V did not start it at
-ff. In every case the supply current 39 us after the step, with the
-overshoot still held, was at most 3.4 uA.
+3708 ns at ff, and 3832 ns is the longest. The overshoot bench
+(doc/crossings.md, section 5) reads the supply current 1 us after a held
+step in 1 ns. At 85 C a step of 0.8 V fires the clamp within that first
+microsecond, and the clamp has let go by the reading. In every case the
+supply current 39 us after the step, with the overshoot still held, was at
+most 3.4 uA.
 
 TEST raised on a powered rail (VDD33 at 2.97 or 3.63 V) turns nothing on.
 The comparator holds the pull-ups off, their nodes sit at VSS, and the pin
@@ -309,10 +307,11 @@ at 1.98 V, at every corner.
 | ff     | 97.6 to 292.5 mA     | 21.0 to 38.5 uA         |
 | all    | 97.6 to 292.5 mA     | 15.3 to 38.5 uA         |
 
-The pass window is 20 to 293 mA. Its floor is the specification's limit
-and its ceiling the highest simulated reading. Every simulated reading lies
-between 97.6 and 292.5 mA. Readings outside that range are interpreted as
-listed below.
+The pass window is a floor of 20 mA, the specification's limit. The
+highest simulated reading, 292.5 mA, is nominal, and mismatch was not run
+for it, so it is no fault limit. Every simulated reading lies between 97.6
+and 292.5 mA. Readings outside that range are interpreted as listed
+below.
 
 | Reading                                   | Meaning                                                                 |
 |-------------------------------------------|-------------------------------------------------------------------------|
@@ -320,7 +319,7 @@ listed below.
 | below 20 mA, TEST current about 5 uA      | the test path is off: VDD33 is not below 14 % of TEST (not forced) or the comparator or a switch does not conduct |
 | below 20 mA, TEST current near zero       | TEST does not reach the macro                                           |
 | TEST current well above 39 uA             | a leak from the lifted nets to VSS, for example a damaged clamp gate oxide |
-| above 293 mA                              | a path on VDD33 in parallel with the clamp, or a resistive short of the rail |
+| well above 293 mA                         | a path on VDD33 in parallel with the clamp, or a resistive short of the rail |
 | 20 to 97 mA                               | a pass, below every simulated corner (a weak part)                      |
 
 With the test path off, the TEST pin draws only its dividers and the
