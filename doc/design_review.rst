@@ -457,8 +457,8 @@ own rows cover them.
        range): the clamp draws 1.21 A for about 2 us and lets go without
        cycling, VMID ends within 0.4 mV of half.
      - low
-     - None needed; the datasheet states the held overshoot that starts
-       the clamp.
+     - None needed; the datasheet states the supply current after a held
+       overshoot.
      - overshoot bench (outside CI).
 
 Held by the review's runs: the unpowered zap (3.01 to 3.42 V, oxide at most
