@@ -33,6 +33,12 @@ XDUTB  b33   0     b18   btest  cloak_rail
 run
 let sc_b = 1e6*@r.xdutb.rbuss[i]
 meas tran itest_sc_ua max sc_b from=5e-6 to=40e-6
+
+* ---- reader outputs over their low rails, plain power-up ----
+let upper_mv = 1e3*(v(xduta.xcore.trigu) - v(xduta.vmid))
+let lower_mv = 1e3*(v(xduta.xcore.trigl) - v(xduta.vssc))
+meas tran trigu_mv max upper_mv from=60e-6 to=200e-6
+meas tran trigl_mv max lower_mv from=60e-6 to=200e-6
 set filetype=ascii
 write ramp.raw
 .endc

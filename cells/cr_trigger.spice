@@ -41,18 +41,24 @@ XNF   VMID   VMID t     VMID  sky130_fd_pr__nfet_01v8  w=1.0   l=0.5  ad=0.29  a
 * A half fires when its top rail rises a threshold over the timer: the upper
 * half on VDD33 - T, the lower half on VMID - TH. Low-threshold PMOS inputs
 * let the lower half fire and hold VMID near half with about 0.5 V less
-* excursion than the standard device. The loads are low-threshold NMOS too,
-* so that at the foot of a power-up ramp, where the standard NMOS is still
-* off, the output stays at its low rail against the input's leakage (ramp
-* bench, ff 85 C: 10 mA of clamp current with a 0.42/8 standard load).
+* excursion than the standard device. The low-threshold NMOS load sets the
+* threshold once the half has a volt or more. At the foot of a power-up
+* ramp its gate drive is only a few hundred millivolts while the input sees
+* the timer's lag of about 60 mV, and mismatch can tip that ratio of two
+* subthreshold currents. A resistor of about 300 kOhm beside each load
+* takes the input's leakage linearly and holds the output within 0.1 V of
+* its low rail at twice that lag (ff 85 C, over mismatch). It raises the
+* threshold by 20 to 30 mV with a volt or more on the half.
 
 * ---- upper half, VDD33 over T ----------------------------------------------------
 * XNU is an upper-half device, in the deep n-well with its p-well on VMID.
 XPU   TRIGU  t      VDD33  VDD33  sky130_fd_pr__pfet_01v8_lvt  w=4.0   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XNU   TRIGU  VDD33  VMID   VMID   sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XRU   TRIGU  VMID   VSS    sky130_fd_pr__res_high_po  w=0.35  l=330.31
 
 * ---- lower half, VMID over TH ----------------------------------------------------
 XPL   TRIGL  TH     VMID   VMID   sky130_fd_pr__pfet_01v8_lvt  w=4.0   l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XNL   TRIGL  VMID   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58
+XRL   TRIGL  VSS    VSS    sky130_fd_pr__res_high_po  w=0.35  l=330.31
 
 .ends cr_trigger

@@ -460,6 +460,12 @@ own rows cover them.
      - None needed; the datasheet states the supply current after a held
        overshoot.
      - overshoot bench (outside CI).
+   * - DR-29
+     - 100 us ramp, ff 85 C, 30 mismatch samples: the upper reader's
+       output tips high in two, and the clamp draws 2313 uA.
+     - high
+     - 300 kOhm from each reader's output to its low rail.
+     - ramp_current_mismatch.
 
 Held by the review's runs: the unpowered zap (3.01 to 3.42 V, oxide at most
 3.06 V), the powered-zap recovery (VMID within 70 mV of half 100 us later,

@@ -237,6 +237,51 @@ rect m1 [expr {$xnu_x + 1.63}] [expr {$reader_y + 0.4}] [expr {$xnf_x - 0.88}] [
 v1_wide [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 - 0.03}]
 drop VMID [expr {$dnw_x1 + 1.0}] [expr {$dnw_y1 + 0.13}]
 
+# ---- reader resistors ----
+# Both snakes stand right of the deep n-well, the lower reader's (TRIGL to
+# VSS) above the channel and the upper reader's (TRIGU to VMID) on top of it.
+# The upper snake's ends jog inward on metal1, so its drops pass clear of the
+# lower snake's. At 16.6 um a segment the extraction reads 330.31 um.
+set rd_seg   16.6
+set rd_hx    8.625
+set rd_hy    8.875
+set rd_x     [expr {$dnw_x2 + 11.8}]
+set rdl_y    [expr {[track_y TRIGL] + 1.1 + $rd_hy}]
+set rdu_y    [expr {$rdl_y + 2.0 * $rd_hy + 1.5}]
+set rd_end_x [expr {$rd_hx - 0.74}]
+
+foreach {name cy} [list XRL $rdl_y XRU $rdu_y] {
+    place sky130_fd_pr__res_high_po_0p35 $name $rd_x $cy w 0.35 l $rd_seg nx 20 snake 1 guard 1
+    ring_metal $rd_x $cy $rd_hx $rd_hy
+    ring_corners $rd_x $cy $rd_hx $rd_hy
+    foreach side {-1 1} {
+        set x [expr {$rd_x + $side * $rd_end_x}]
+        kit mcon_draw [expr {$x - 0.085}] [expr {$cy - $rd_hy + 0.735}] [expr {$x + 0.085}] [expr {$cy - $rd_hy + 2.535}] vert
+        rect m1 [expr {$x - 0.175}] [expr {$cy - $rd_hy + 0.635}] [expr {$x + 0.175}] [expr {$cy - $rd_hy + 2.635}]
+    }
+}
+
+set rdl_end_y [expr {$rdl_y - $rd_hy + 1.645}]
+foreach {net side} {TRIGL -1 VSS 1} {
+    set x [expr {$rd_x + $side * $rd_end_x}]
+    v1_wide $x $rdl_end_y
+    drop $net $x [expr {$rdl_end_y + 0.16}]
+}
+
+set rdu_end_y [expr {$rdu_y - $rd_hy + 1.645}]
+foreach {net side} {TRIGU -1 VMID 1} {
+    set x     [expr {$rd_x + $side * $rd_end_x}]
+    set x_jog [expr {$rd_x + $side * ($rd_end_x - 1.5)}]
+    rect m1 $x [expr {$rdu_end_y - 0.2}] $x_jog [expr {$rdu_end_y + 0.2}]
+    v1_wide $x_jog $rdu_end_y
+    drop $net $x_jog [expr {$rdu_end_y + 0.16}]
+}
+
+# guard rings to VSS, the upper one through the lower one
+v1_wide [expr {$rd_x + 3.0}] [expr {$rdl_y - $rd_hy}]
+drop VSS [expr {$rd_x + 3.0}] [expr {$rdl_y - $rd_hy + 0.16}]
+rect m1 [expr {$rd_x - 1.0}] [expr {$rdl_y + $rd_hy - 0.1}] [expr {$rd_x + 1.0}] [expr {$rdu_y - $rd_hy + 0.1}]
+
 # ==========================================================================
 # Capacitors
 # ==========================================================================
@@ -301,6 +346,7 @@ dict for {net xs} $track_x {
 print_wells 2
 figure res_segment_um [format %.3f $seg]
 figure res_drawn_l_um [format %.2f [expr {40 * $seg}]]
+figure reader_res_drawn_l_um [format %.2f [expr {20 * $rd_seg}]]
 
 print_size cell
 

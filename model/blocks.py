@@ -207,10 +207,14 @@ def edge(bench):
 
 def crossing_share(sweep, output, supply):
     """Swept value, as a share of the supply, at which a reader's output,
-    itself a share of its half supply, first falls through one half."""
+    itself a share of its half supply, first falls through one half. An
+    output that is low from the start of the sweep does not fire at this
+    rail for any T, which is a share of 0. None if it never falls."""
     below = np.nonzero(output < 0.5)[0]
-    if below.size == 0 or below[0] == 0:
+    if below.size == 0:
         return None
+    if below[0] == 0:
+        return 0.0
     k = below[0]
     return float(np.interp(0.5, [output[k], output[k - 1]], [sweep[k], sweep[k - 1]]) / supply[k])
 
@@ -246,7 +250,7 @@ def detector_dc(bench):
         trig_l = (vectors["xdut.xcore.trigl"] - vectors["xdut.vssc"]) / (centre - vectors["xdut.vssc"])
         shares = (crossing_share(sweep, trig_u, supply), crossing_share(sweep, trig_l, supply))
         if None in shares:
-            raise ModelError(f"detector: a reader does not switch on a rail of {rail} V "
+            raise ModelError(f"detector: a reader does not let go on a rail of {rail} V "
                              f"(upper {shares[0]}, lower {shares[1]})")
         upper.append(shares[0])
         lower.append(shares[1])

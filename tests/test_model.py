@@ -413,9 +413,14 @@ def test_crossing_share_of_a_known_reader():
     # the output falls linearly from 1 at 2 V to 0 at 4 V, through half at 3 V
     output = np.clip((4.0 - sweep) / 2.0, 0.0, 1.0)
     assert blocks.crossing_share(sweep, output, supply) == pytest.approx(0.75, rel=1e-9)
-    # never falls, or is low from the start: no threshold
+    # never falls: no threshold
     assert blocks.crossing_share(sweep, np.ones_like(sweep), supply) is None
-    assert blocks.crossing_share(sweep, np.zeros_like(sweep), supply) is None
+    # low from the start: the reader does not fire at this rail
+    assert blocks.crossing_share(sweep, np.zeros_like(sweep), supply) == 0.0
+    # high only at the first point: it falls between the first two
+    output = np.zeros_like(sweep)
+    output[0] = 1.0
+    assert blocks.crossing_share(sweep, output, supply) == pytest.approx(0.005 / 4.0, rel=1e-9)
 
 
 def test_rc_constant_of_timer_starting_above_vss():

@@ -518,3 +518,37 @@ rail, which took the powered peak at ss -40 C through 100 Ohm from 4.93 to
 
 Runs: `bash .ci/run` on a fresh clone of commit 5c66249; a debug ramp deck
 and hbmlive on the schematic with the array.
+
+## 39. A reader tipped by mismatch at the foot of a ramp
+
+Each reader's output was held at its low rail only by a 0.42/2 um
+low-threshold NMOS whose gate drive is the half's own voltage. At the foot
+of the 100 us ramp the upper reader's input sees the timer's lag of 57 mV,
+so its output rested on a ratio of two subthreshold currents. Over 30
+fixed-seed mismatch samples at ff 85 C (VDD18 1.98 V, extracted core) two
+samples held TRIGU 0.33 V over VMID from 0.8 to 1.8 V of VDD33. GT
+followed, MN_TOP lifted VMID 0.47 V over half, the lower reader fired on
+VMID - TH, and the clamp drew 2313 uA (sample 25) and 1860 uA (sample 9)
+against 100 uA. The nominal part read 0.062 uA.
+
+Fix: a res_high_po of 330 um (about 300 kOhm) from each reader's output to
+its low rail, drawn beside the deep n-well of the readers. It takes the
+input's leakage linearly, so the output no longer rests on the load's gate
+drive. In a DC study of the upper reader alone (ff 85 C, 40 samples, VMID
+held at half, the input at twice the ramp's lag) the NMOS alone let the
+output sit 0.30 to 0.39 V over VMID up to 0.8 V of VDD33, a load of twice
+the width still 0.34 to 0.37 V, 1 MOhm in parallel 0.23 V at most, and
+300 kOhm 0.09 V at most. The firing threshold rose by 20 mV with 1.65 V
+on the half. On the extracted core the reader outputs stay within 32 mV of
+their low rails on the 100 us ramp in 558 runs (tt, ss and ff, -40 and
+85 C, VDD18 0, 1.62 and 1.98 V, 30 samples each and nominal), and the clamp
+draws at most 0.034 uA. The powered-zap peak at ff -40 C went from 5.04 to
+5.08 V (still open), on_time at ff from 3708 to 3624 ns, and at ss -40 C
+the lower reader no longer fires on a 1.2 V rail, which the model now
+records as a threshold share of 0.
+
+Runs: `signoff sim signoff/cloak_rail.toml ramp --corner ff --at temp=85
+--at vdd18=1.98` before the fix; a DC deck of the reader alone; `signoff
+sim signoff/cloak_rail.toml ramp --corner tt,ss,ff --at temp=-40,85 --at
+vdd18=0,1.62,1.98 --samples 30` and `signoff run
+signoff/cloak_rail.toml` with it.
