@@ -13,7 +13,10 @@ The trigger's timer node (T) is charged from VDD33 through about 840 kOhm
 onto a MIM pair whose middle node (TH) a diode stack holds at half of T. T
 lags the rail's edge and does not move with VMID, so a zap that strikes a
 powered rail fires both halves as it fires them on a dead one. The upper
-reader fires on VDD33 - T, the lower one on VMID - TH. In the first
+reader fires on VDD33 - T, the lower one on VMID - TH. A 300 kOhm resistor
+from each reader's output to its low rail holds the output there at the
+foot of a power-up ramp, where the NMOS load has little gate drive, so
+mismatch cannot tip a reader on the timer's lag. In the first
 nanosecond, before either reader switches, 14.4 pF of MIM couple the rail's
 edge onto the lower clamp gate (GB) through a switch that only a live VMID
 opens, and the upper half, which then sees most of the rise, follows. A
@@ -30,7 +33,7 @@ from the tester's TEST drive. The test path is enabled only while VDD33 is
 below 14 % of TEST, which a comparator in the TEST domain decides against a
 half-rail node of its own (SENSE) that the clamp cannot pull, so a clamp
 turned on by the test path cannot hold its own enable. With TEST high
-through a power-up ramp the clamp lets go at 0.26 to 0.33 V of VDD33
+through a power-up ramp the clamp lets go at 0.26 to 0.32 V of VDD33
 (vrelease of the testramp bench, extracted core, in the CI run of section 3). With
 TEST low the test path has nothing to lift a gate with, and on a powered
 rail its nodes are held at VSS. VDD18 supplies no device in this revision,
@@ -92,8 +95,8 @@ The macro has four ports, listed in the table below.
 
 The table below gives the worst figure of each row of the specification and
 of the project's own rows, from `signoff run signoff/cloak_rail.toml` in the
-CI run of commit 344b09f (fresh clone with an empty HOME, `bash .ci/run`,
-10 min 35 s on eight cores). Corners are tt
+CI run of commit 7dbfade (fresh clone with an empty HOME, `bash .ci/run`,
+14 min 25 s on eight cores). Corners are tt
 27 C at 3.3 V, ss -40 C at 2.97 V with high R and C, and ff 85 C at 3.63 V
 with low R and C. Rows with temperatures, supplies or supply resistances of
 their own add those at every corner. Every run simulates the extracted core
@@ -103,9 +106,9 @@ labels these runs "schematic" because of that undrawn block.
 
 | Row                   | Limit      | Extracted core | Where                              |
 |-----------------------|------------|----------------|------------------------------------|
-| stress_oxide          | ≤ 1.98 V   | 1.903 V        | tt -40 C, 3.63 V, VDD18 1.98 V     |
-| stress_ds             | ≤ 1.98 V   | 1.903 V        | tt -40 C, 3.63 V, VDD18 1.98 V     |
-| bias_startup          | ≤ 165 mV   | 57.7 mV        | tt -40 C, 3.63 V, VDD18 0 V        |
+| stress_oxide          | ≤ 1.98 V   | 1.904 V        | tt -40 C, 3.63 V, VDD18 1.98 V     |
+| stress_ds             | ≤ 1.98 V   | 1.904 V        | tt -40 C, 3.63 V, VDD18 1.98 V     |
+| bias_startup          | ≤ 165 mV   | 59.5 mV        | tt -40 C, 3.63 V, VDD18 0 V        |
 | idd_typ               | ≤ 200 nA   | 5.75 nA        | tt 27 C, 3.3 V                     |
 | leak_hot              | ≤ 2000 nA  | 239 nA         | ff 85 C, 3.63 V                    |
 | leak_hot_stretch      | ≤ 500 nA   | 239 nA         | ff 85 C, 3.63 V                    |
@@ -113,24 +116,25 @@ labels these runs "schematic" because of that undrawn block.
 | hbm_peak              | ≤ 5.0 V    | 3.428 V        | ss 85 C                            |
 | hbm_oxide             | ≤ 3.6 V    | 2.364 V        | ss -40 C                           |
 | hbm4k_peak (stretch)  | ≤ 6.0 V    | 4.458 V        | tt                                 |
-| on_time               | ≥ 600 ns   | 3708 ns        | ff                                 |
-| ramp_current          | ≤ 100 uA   | 0.062 uA       | ff 85 C, 3.63 V, VDD18 1.62 V      |
+| on_time               | ≥ 600 ns   | 3624 ns        | ff                                 |
+| ramp_current          | ≤ 100 uA   | 0.034 uA       | ss 85 C, 3.63 V, VDD18 1.98 V      |
 | step_current          | ≤ 100 uA   | 2.76 uA        | ff 85 C, 3.3 V, VDD18 1.62 V       |
 | test_on               | ≥ 20 mA    | 130 mA         | ff (VDD18 1.98 V)                  |
-| bias_error            | ≤ 165 mV   | 35.2 mV        | ss 85 C, 2.97 V, 20 samples        |
-| model_peak            | ≤ 10 %     | 0.936 %        | ff                                 |
+| bias_error            | ≤ 165 mV   | 35.7 mV        | ss 85 C, 2.97 V, 20 samples        |
+| model_peak            | ≤ 10 %     | 0.971 %        | ff                                 |
 | test_oxide            | ≤ 1.98 V   | 1.814 V        | ss, VDD18 1.98 V                   |
 | test_ds               | ≤ 1.98 V   | 1.851 V        | ss, VDD18 1.98 V                   |
 | test_pin_current      | ≤ 7 uA     | 5.99 uA        | ff -40 C, 3.63 V, VDD18 1.98 V     |
 | test_ramp_current     | ≤ 100 uA   | 0.018 uA       | ss 85 C, VDD18 1.98 V              |
-| test_exit_vmid        | ≤ 165 mV   | 25.8 mV        | ss -40 C, VDD18 1.62 V             |
+| test_exit_vmid        | ≤ 165 mV   | 25.5 mV        | ss -40 C, VDD18 1.62 V             |
+| ramp_current_mismatch | ≤ 100 uA   | 0.013 uA       | ff 85 C, 3.63 V, VDD18 1.98 V, 30 samples |
 | hbmneg_peak           | ≤ 5.0 V    | 1.051 V        | ss -40 C                           |
 | hbmneg_oxide          | ≤ 3.6 V    | 0.892 V        | ss -40 C                           |
-| live_peak             | ≤ 5.0 V    | 5.042 V, open  | ff -40 C, 10 Ohm                   |
-| live_oxide            | ≤ 3.6 V    | 3.389 V        | ff -40 C, 1 Ohm                    |
-| live_vmid             | ≤ 165 mV   | 147 mV         | ss -40 C, 1 Ohm                    |
-| live_supply           | ≤ 1 uA     | 0.0024 uA      | ff -40 C, 1 Ohm                    |
-| live_vmid_step        | ≤ 10 mV    | 24.2 mV, open  | tt -40 C, 100 Ohm                  |
+| live_peak             | ≤ 5.0 V    | 5.075 V, open  | ff -40 C, 10 Ohm                   |
+| live_oxide            | ≤ 3.6 V    | 3.403 V        | ff -40 C, 1 Ohm                    |
+| live_vmid             | ≤ 165 mV   | 141 mV         | ff -40 C, 1 Ohm                    |
+| live_supply           | ≤ 1 uA     | 0.0023 uA      | ff -40 C, 1 Ohm                    |
+| live_vmid_step        | ≤ 10 mV    | 9.67 mV        | ff -40 C, 100 Ohm                  |
 | core_clamp_voltage    | ≤ 3.6 V    | 2.858 V        | ss, core alone at 1.33 A           |
 
 The rows below model_peak are the project's own. test_oxide and test_ds hold
@@ -140,13 +144,16 @@ powered rail, where only the input dividers and the comparator draw, so a
 forward junction or a pull-up left on fails it. test_ramp_current holds the
 clamp's channel current to 100 uA once VDD33 has passed 1.0 V with TEST tied
 to VDD18 through the ramp, and test_exit_vmid holds VMID within 165 mV of
-half 100 us after TEST falls on a powered rail. The hbmneg rows hold the
+half 100 us after TEST falls on a powered rail. ramp_current_mismatch runs
+the ramp of ramp_current at ff 85 C over 30 fixed-seed samples of the kit's
+local mismatch, where the upper reader's input leaks most against its
+loads. The hbmneg rows hold the
 2 kV zap of VSS against VDD33. The live rows hold a 2 kV zap into VDD33
 powered at the corner's supply through 1, 10 and 100 Ohm, at -40 and 85 C,
 and live_vmid_step is the change of live_vmid when the recovery run's
-maximum time step is halved from 10 to 5 ns. live_peak and live_vmid_step
-are open in signoff/pending with their figures; the attempts on the peak
-are recorded in doc/failures.md. The last row is from `signoff run
+maximum time step is halved from 10 to 5 ns. live_peak is open in
+signoff/pending with its figures, and the attempts on it are recorded in
+doc/failures.md. The last row is from `signoff run
 signoff/cr_core.toml`, on the extracted core alone with 1.33 A driven into
 VDD33. The ramp and step figures are the channel current of MN_BOT. Every
 open item is in `signoff/pending`, which `make check` prints. The crossings
@@ -203,10 +210,9 @@ make check
 signoff/cr_core.toml. It fails unless each verdict is PASS or OPEN. One
 bench at one corner runs with `make sim BENCH=hbm CORNER=tt`.
 `make crossings` and `make map` run the records of doc/crossings.md and
-doc/model_map.md outside CI. In the CI run of commit 344b09f, `make check`
-ended SIGNOFF OPEN for signoff/cloak_rail.toml (live_peak and
-live_vmid_step, both in signoff/pending) and SIGNOFF PASS for
-signoff/cr_core.toml.
+doc/model_map.md outside CI. In the CI run of commit 7dbfade, `make check`
+ended SIGNOFF OPEN for signoff/cloak_rail.toml (live_peak, in
+signoff/pending) and SIGNOFF PASS for signoff/cr_core.toml.
 
 ## 6. Files
 

@@ -15,7 +15,8 @@ as in the sign-off.
 
 Sections 2 to 4 describe the previous revision, which had an RC detector
 in each half. `make crossings` has not been rerun on the whole-rail
-trigger; section 5 lists the few runs made on it. scripts/crossings.sh
+trigger; section 5 lists the few runs made on it, and section 6 the
+power-up ramp over mismatch with the readers' resistors. scripts/crossings.sh
 now also holds mismatch runs of the powered zap and of the stress bench
 on the extracted core, which have not been run (section 5 has a schematic
 run of the stress bench with mismatch), and the held-overshoot sweep,
@@ -132,3 +133,30 @@ table gives the supply current 1 us after the step (mA).
 
 In every case the supply current 39 us after the step is at most 3.4 uA,
 so the clamp lets go while the overshoot is held.
+
+## 6. Power-up ramp over mismatch
+
+The readers hold their outputs at their low rails through a 300 kOhm
+resistor each (doc/failures.md, section 39). The ramp bench was run on the
+extracted core of commit 7dbfade with 30 fixed-seed mismatch samples and
+the nominal part at every case below, with these two commands:
+
+```
+signoff sim signoff/cloak_rail.toml ramp --corner tt,ss,ff --at temp=-40,85 \
+    --at vdd18=0,1.62,1.98 --samples 30 -j 5 --out build/ramp_mm
+signoff sim crossings/crossings.toml ramp --corner ss_rclow,ff_rchigh,ss_cold_hi18,ff_hot_lo33 \
+    --at vdd18=0,1.62,1.98 --samples 30 -j 6 --out build/ramp_x
+```
+
+The largest clamp channel current and the largest reader outputs over
+their low rails (trigu_mv over VMID, trigl_mv over VSS) are given in the
+table below. VDD18 at 0 V is the order in which VDD33 comes up alone.
+
+| Cases                                                        | Runs | Clamp current | trigu_mv | trigl_mv |
+|--------------------------------------------------------------|------|---------------|----------|----------|
+| tt, ss, ff at -40 and 85 C, VDD18 0, 1.62 and 1.98 V         | 558  | 0.034 uA      | 31.4 mV  | 17.7 mV  |
+| the four crossing corners, VDD18 0, 1.62 and 1.98 V, samples at 85 C | 384  | 0.044 uA      | 76.9 mV  | 38.0 mV  |
+
+The largest reader outputs are at ff 85 C in the first set and at
+ff_rchigh 85 C in the second, where high R and C lengthen the timer's lag.
+Every run stays under 100 uA.

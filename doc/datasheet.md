@@ -17,7 +17,10 @@ of res_high_po onto a pair of cap_mim_m3_1 arrays whose middle node (TH) a
 diode stack holds at half of T. A fast edge on VDD33 leaves T behind, and
 the upper reader fires on VDD33 - T and the lower one on VMID - TH, so a
 zap that strikes a powered rail fires both halves as one on a dead rail
-does. The upper driver then holds GT at VDD33 and the lower driver holds GB
+does. Each reader's output has a low-threshold NMOS load and a 300 kOhm
+resistor to its low rail. The resistor holds the output low at the foot of
+a power-up ramp, where the NMOS has little gate drive and the input sees
+the timer's lag of about 60 mV. The upper driver then holds GT at VDD33 and the lower driver holds GB
 at VMID, for 2.5 to 4 us on a stiff 5 V edge. In the first nanosecond,
 before either reader switches, eight 30 um MIMs couple the rail's edge onto
 GB through a switch that only a live VMID opens, and a 4.2 pF kick from GT
@@ -141,27 +144,39 @@ can also go down in either order. The stress bench covers every one of
 these cases, starting each order from the settled state of the supply that
 is up first, and adds a TEST pulse on the powered rail, TEST tied to VDD18
 through both ramps, and TEST falling halfway up one. The worst figures are
-1.903 V of gate oxide and 1.903 V of drain-source (stress_oxide and
+1.904 V of gate oxide and 1.904 V of drain-source (stress_oxide and
 stress_ds, section 5). After the ramp the centre node is back within
-57.7 mV of half the rail with VDD18 at 0, 1.62 or 1.98 V (bias_startup).
+59.5 mV of half the rail with VDD18 at 0, 1.62 or 1.98 V (bias_startup).
+
+On a 100 us ramp the readers' inputs see the timer's lag of about 60 mV,
+and each reader's resistor holds its output at its low rail. The ramp
+bench was run outside CI on the circuit of commit 7dbfade over 30
+fixed-seed mismatch samples and the nominal part at tt, ss and ff, -40 and
+85 C, with VDD18 at 0, 1.62 and 1.98 V (558 runs, extracted core). The clamp drew at most
+0.034 uA, and both reader outputs stayed within 32 mV of their low rails
+(trigu_mv and trigl_mv of the ramp bench). The ff 85 C case is
+ramp_current_mismatch in section 5.
 
 Every row assumes a VDD33 ramp from 0 to 3.63 V in 100 us or slower. A
 faster ramp leaves VMID behind the rail. `make crossings` on the extracted
 core (doc/crossings.md, section 4) was last run on the previous revision,
 with an RC detector in each half, and has not been rerun for the whole-rail
-trigger. On this revision only a schematic run of its fast-ramp bench was
-made, at ss -40 C with VDD18 at 0 V: a 10 us ramp put 1.81 V across the
+trigger. On the whole-rail trigger, before the readers had their
+resistors, only a schematic run of its fast-ramp bench was made, at ss
+-40 C with VDD18 at 0 V: a 10 us ramp put 1.81 V across the
 upper half and 2.47 V across the lower, above the invariant, while the
-clamp drew 182 mA. The model's false-trigger map (section 9, also of the
-previous revision) put the longest 0 to 3.63 V ramp that fires the clamp at
-4.3 to 13.4 us over the corners and temperatures; the schematic run above
-agrees with it at 10 us, and a ramp of 100 us had a margin of more than 7
-there. Ramps faster than 100 us
-are outside the operating conditions.
+clamp drew 182 mA. The model's false-trigger map of the previous revision
+(doc/model_map.md) put the longest 0 to 3.63 V ramp that fires the clamp
+at 4.3 to 13.4 us over the corners and temperatures, and the schematic run
+above agrees with it at 10 us. On this revision the model bench of the CI
+run puts that ramp at 11.5 to 38.7 us at the three corners (section 9), so
+a ramp of 100 us has a margin of at least 2.6 in the model, and the ramp
+rows hold it on the transistors. Ramps faster than 100 us are outside the
+operating conditions.
 
-Once fired, the clamp holds its gates for 3.7 to 3.8 us: the on_time row's
-figures in the CI run of section 5 are 3832 ns at tt, 3804 ns at ss and
-3708 ns at ff, and 3832 ns is the longest. The overshoot bench
+Once fired, the clamp holds its gates for 3.6 to 3.8 us: the on_time row's
+figures in the CI run of section 5 are 3773 ns at tt, 3766 ns at ss and
+3624 ns at ff, and 3773 ns is the longest. The overshoot bench
 (doc/crossings.md, section 5) reads the supply current 1 us after a held
 step in 1 ns. At 85 C a step of 0.8 V fires the clamp within that first
 microsecond, and the clamp has let go by the reading. In every case the
@@ -193,9 +208,9 @@ The tester must still:
 
 ## 5. Electrical characteristics
 
-Every figure below comes from the CI run of commit 344b09f (`bash .ci/run`
+Every figure below comes from the CI run of commit 7dbfade (`bash .ci/run`
 on a fresh clone, which runs `signoff run signoff/cloak_rail.toml`, ending
-SIGNOFF OPEN with live_peak and live_vmid_step open, and `signoff run
+SIGNOFF OPEN with live_peak open, and `signoff run
 signoff/cr_core.toml`, ending SIGNOFF PASS). The typical column is the worse
 of a row's figures at the tt corner of the same run.
 
@@ -214,9 +229,9 @@ below.
 
 | Row                | Condition                                                          | Limit      | Worst     | Corner of the worst            | Typical (tt) | Source    |
 |--------------------|--------------------------------------------------------------------|------------|-----------|--------------------------------|--------------|-----------|
-| stress_oxide       | gate oxide, both power orders up and down, TEST high through a ramp and falling halfway up one, 3.63 V, VDD18 1.62 and 1.98 V, -40 and 85 C | ≤ 1.98 V   | 1.903 V   | tt -40 C, 3.63 V, VDD18 1.98 V | 1.903 V      | extracted |
-| stress_ds          | drain-source, as stress_oxide                                      | ≤ 1.98 V   | 1.903 V   | tt -40 C, 3.63 V, VDD18 1.98 V | 1.903 V      | extracted |
-| bias_startup       | VMID error after the 100 us ramp, 2.97 and 3.63 V, VDD18 0, 1.62, 1.98 V | ≤ 165 mV   | 57.7 mV   | tt -40 C, 3.63 V, VDD18 0 V    | 57.7 mV      | extracted |
+| stress_oxide       | gate oxide, both power orders up and down, TEST high through a ramp and falling halfway up one, 3.63 V, VDD18 1.62 and 1.98 V, -40 and 85 C | ≤ 1.98 V   | 1.904 V   | tt -40 C, 3.63 V, VDD18 1.98 V | 1.904 V      | extracted |
+| stress_ds          | drain-source, as stress_oxide                                      | ≤ 1.98 V   | 1.904 V   | tt -40 C, 3.63 V, VDD18 1.98 V | 1.904 V      | extracted |
+| bias_startup       | VMID error after the 100 us ramp, 2.97 and 3.63 V, VDD18 0, 1.62, 1.98 V | ≤ 165 mV   | 59.5 mV   | tt -40 C, 3.63 V, VDD18 0 V    | 59.5 mV      | extracted |
 | idd_typ            | VDD33 plus VDD18, 3.3 V, 27 C, TEST low                            | ≤ 200 nA   | 5.75 nA   | tt 27 C, 3.3 V                 | 5.75 nA      | extracted |
 | leak_hot           | VDD33 plus VDD18, 3.63 V, 85 C, TEST low                           | ≤ 2000 nA  | 239 nA    | ff 85 C, 3.63 V                | (ff only)    | extracted |
 | leak_hot_stretch   | as leak_hot, stretch                                               | ≤ 500 nA   | 239 nA    | ff 85 C, 3.63 V                | (ff only)    | extracted |
@@ -224,43 +239,44 @@ below.
 | hbm_peak           | 2 kV HBM, -40 and 85 C                                             | ≤ 5.0 V    | 3.428 V   | ss 85 C                        | 3.222 V      | extracted |
 | hbm_oxide          | largest gate oxide in the 2 kV zap                                 | ≤ 3.6 V    | 2.364 V   | ss -40 C                       | 2.265 V      | extracted |
 | hbm4k_peak         | 4 kV HBM, stretch                                                  | ≤ 6.0 V    | 4.458 V   | tt                             | 4.458 V      | extracted |
-| on_time            | gate drive above half its peak after a 5 V, 10 ns edge             | ≥ 600 ns   | 3708 ns   | ff                             | 3832 ns      | extracted |
-| ramp_current       | clamp channel current, 0 to 3.63 V in 100 us, and 20 us after test exit | ≤ 100 uA   | 0.062 uA  | ff 85 C, 3.63 V, VDD18 1.62 V  | 0.028 uA     | extracted |
+| on_time            | gate drive above half its peak after a 5 V, 10 ns edge             | ≥ 600 ns   | 3624 ns   | ff                             | 3773 ns      | extracted |
+| ramp_current       | clamp channel current, 0 to 3.63 V in 100 us, and 20 us after test exit | ≤ 100 uA   | 0.034 uA  | ss 85 C, 3.63 V, VDD18 1.98 V  | 0.023 uA     | extracted |
 | step_current       | clamp channel current, 3.3 to 3.6 V in 1 ns                        | ≤ 100 uA   | 2.76 uA   | ff 85 C, 3.3 V, VDD18 1.62 V   | 2.48 uA      | extracted |
 | test_on            | clamp current, TEST high, 0.2 V forced on VDD33                    | ≥ 20 mA    | 130 mA    | ff                             | 167 mA       | extracted |
-| bias_error         | VMID error at 85 C, 2.97 and 3.63 V, 20 mismatch samples           | ≤ 165 mV   | 35.2 mV   | ss 85 C, 2.97 V, 20 samples    | 16.8 mV      | extracted |
-| model_peak         | model against transistors, 2 kV peak rail voltage                  | ≤ 10 %     | 0.936 %   | ff                             | 0.740 %      | model and extracted |
+| bias_error         | VMID error at 85 C, 2.97 and 3.63 V, 20 mismatch samples           | ≤ 165 mV   | 35.7 mV   | ss 85 C, 2.97 V, 20 samples    | 18.2 mV      | extracted |
+| model_peak         | model against transistors, 2 kV peak rail voltage                  | ≤ 10 %     | 0.971 %   | ff                             | 0.775 %      | model and extracted |
 | test_oxide         | gate oxide in test mode, VDD18 1.98 V                              | ≤ 1.98 V   | 1.814 V   | ss, VDD18 1.98 V               | 1.784 V      | extracted |
 | test_ds            | drain-source in test mode, VDD18 1.98 V                            | ≤ 1.98 V   | 1.851 V   | ss, VDD18 1.98 V               | 1.821 V      | extracted |
 | test_pin_current   | TEST pin current, TEST high on VDD33 at 2.97 and 3.63 V, VDD18 1.98 V, -40 and 85 C | ≤ 7 uA     | 5.99 uA   | ff -40 C, 3.63 V, VDD18 1.98 V | 5.28 uA      | extracted |
 | test_ramp_current  | clamp channel current once VDD33 passes 1.0 V, TEST tied to VDD18 through the 100 us ramp | ≤ 100 uA   | 0.018 uA  | ss 85 C, VDD18 1.98 V          | 0.016 uA     | extracted |
-| test_exit_vmid     | VMID error 100 us after TEST falls on a powered rail               | ≤ 165 mV   | 25.8 mV   | ss -40 C, VDD18 1.62 V         | 3.32 mV      | extracted |
+| test_exit_vmid     | VMID error 100 us after TEST falls on a powered rail               | ≤ 165 mV   | 25.5 mV   | ss -40 C, VDD18 1.62 V         | 3.38 mV      | extracted |
+| ramp_current_mismatch | clamp channel current, 0 to 3.63 V in 100 us, VDD18 1.98 V, 85 C, 30 mismatch samples | ≤ 100 uA   | 0.013 uA  | ff 85 C, 30 samples            | (ff only)    | extracted |
 | hbmneg_peak        | 2 kV HBM of VSS against VDD33, peak magnitude                      | ≤ 5.0 V    | 1.051 V   | ss -40 C                       | 1.049 V      | extracted |
 | hbmneg_oxide       | largest gate oxide in the negative zap                             | ≤ 3.6 V    | 0.892 V   | ss -40 C                       | 0.885 V      | extracted |
-| live_peak          | 2 kV HBM into VDD33 powered through 1, 10 and 100 Ohm, -40 and 85 C | ≤ 5.0 V    | 5.042 V, open | ff -40 C, 10 Ohm               | 4.766 V      | extracted |
-| live_oxide         | largest gate oxide in that zap                                     | ≤ 3.6 V    | 3.389 V   | ff -40 C, 1 Ohm                | 3.136 V      | extracted |
-| live_vmid          | VMID error 100 to 110 us after that zap                            | ≤ 165 mV   | 147 mV    | ss -40 C, 1 Ohm                | 102 mV       | extracted |
-| live_supply        | change of the VDD33 current from before that zap to 100 us after it | ≤ 1 uA     | 0.0024 uA | ff -40 C, 1 Ohm                | 0.0009 uA    | extracted |
-| live_vmid_step     | change of live_vmid when the recovery's maximum time step is halved | ≤ 10 mV    | 24.2 mV, open | tt -40 C, 100 Ohm              | 24.2 mV      | extracted |
+| live_peak          | 2 kV HBM into VDD33 powered through 1, 10 and 100 Ohm, -40 and 85 C | ≤ 5.0 V    | 5.075 V, open | ff -40 C, 10 Ohm               | 4.799 V      | extracted |
+| live_oxide         | largest gate oxide in that zap                                     | ≤ 3.6 V    | 3.403 V   | ff -40 C, 1 Ohm                | 3.148 V      | extracted |
+| live_vmid          | VMID error 100 to 110 us after that zap                            | ≤ 165 mV   | 141 mV    | ff -40 C, 1 Ohm                | 98.5 mV      | extracted |
+| live_supply        | change of the VDD33 current from before that zap to 100 us after it | ≤ 1 uA     | 0.0023 uA | ff -40 C, 1 Ohm                | 0.0009 uA    | extracted |
+| live_vmid_step     | change of live_vmid when the recovery's maximum time step is halved | ≤ 10 mV    | 9.67 mV   | ff -40 C, 100 Ohm              | 5.92 mV      | extracted |
 | core_clamp_voltage | core alone, 1.33 A into VDD33                                      | ≤ 3.6 V    | 2.858 V   | ss                             | 2.783 V      | extracted |
 
 The rows from test_oxide down are the project's own. core_clamp_voltage is
 from signoff/cr_core.toml, and the others from signoff/cloak_rail.toml. The
 clamp current of ramp_current, step_current and test_ramp_current is the
 channel current of the MN_BOT devices, summed through the run's netlist, so
-displacement current in the SC wiring does not count. The live rows marked
-open are listed in signoff/pending. The whole-rail trigger fires both
-halves in every powered zap of the run: the gate oxide, the return of VMID
-and the supply's return are met at every corner, temperature and supply
-resistance. The rail peaks at 4.21 to 4.94 V in 16 of the 18 powered zaps
-and at 5.04 V at ff -40 C through 10 and 100 Ohm, set in the first
-nanosecond by the lift's pass switch and the gates' coupling
-(doc/failures.md, sections 36 to 38). The hbmlive bench runs each event at
-maximum time steps of 10 and 5 ns. At tt -40 C through 100 Ohm both runs
-leave VMID within 67 mV of half, but their end states differ by 24 mV
-(10.6 mV at ss -40 C through 100 Ohm), above the project's 10 mV for a
-figure that does not depend on the step (live_vmid_step, open); in the
-other 16 zaps they differ by less than 2 mV.
+displacement current in the SC wiring does not count. ramp_current_mismatch
+runs the ramp of ramp_current at ff 85 C over 30 fixed-seed samples of the
+kit's local mismatch. The live row marked open is listed in
+signoff/pending. The whole-rail trigger fires both halves in every powered
+zap of the run: the gate oxide, the return of VMID and the supply's return
+are met at every corner, temperature and supply resistance. The rail peaks
+at 4.22 to 4.98 V in 16 of the 18 powered zaps and at 5.07 to 5.08 V at ff
+-40 C through 10 and 100 Ohm, set in the first nanosecond by the lift's
+pass switch and the gates' coupling (doc/failures.md, sections 36 to 38).
+The hbmlive bench runs each event at maximum time steps of 10 and 5 ns,
+and the end states of the two runs differ by at most 9.67 mV (ff -40 C
+through 100 Ohm), within the project's 10 mV for a figure that does not
+depend on the step (live_vmid_step).
 
 ## 6. Test-mode procedure
 
@@ -378,8 +394,8 @@ The curves of the macro are listed in the table below.
 
 `make zap-png` runs `signoff sim signoff/cloak_rail.toml hbm --corner tt -j 1
 --out build/zap_png` and draws doc/zap_2kv.png from its zap.raw with
-scripts/plot_zap.py. In that run, on commit 344b09f, the pin rises to
-2.43 V in the first 0.82 ns, peaks at 3.09 V at the end of the 10 ns edge,
+scripts/plot_zap.py. In that run, on commit 5ed7d7c, the pin rises to
+2.44 V in the first 0.85 ns, peaks at 3.09 V at the end of the 10 ns edge,
 and from 1 ns on GT - VMID and GB stay above 0.8 V to the end of the
 200 ns. The model curves are drawn by `make map` (section 9), each with the
 transistor runs that check it, and are of the previous revision.
@@ -456,24 +472,28 @@ given in the table below.
 
 | Figure                          | tt 27 C   | ss -40 C  | ff 85 C   |
 |---------------------------------|-----------|-----------|-----------|
-| peak, transistors               | 3.094 V   | 3.130 V   | 3.014 V   |
-| peak, model                     | 3.117 V   | 3.145 V   | 3.043 V   |
-| model_peak (error)              | 0.74 %    | 0.49 %    | 0.94 %    |
-| rail capacitance                | 12.3 pF   | 13.1 pF   | 11.6 pF   |
-| coupled gate share              | 0.457     | 0.472     | 0.442     |
+| peak, transistors               | 3.094 V   | 3.130 V   | 3.015 V   |
+| peak, model                     | 3.118 V   | 3.146 V   | 3.044 V   |
+| model_peak (error)              | 0.78 %    | 0.53 %    | 0.97 %    |
+| rail capacitance                | 12.4 pF   | 13.2 pF   | 11.7 pF   |
+| coupled gate share              | 0.458     | 0.472     | 0.442     |
 | R of the timer                  | 914 kOhm  | 978 kOhm  | 833 kOhm  |
 | RC of the timer                 | 2.18 us   | 2.57 us   | 1.79 us   |
-| upper reader's threshold share  | 0.809     | 0.773     | 0.842     |
-| lower reader's threshold share  | 0.619     | 0.546     | 0.684     |
-| on-time, model and transistors  | 3493 and 3832 ns | 3463 and 3804 ns | 3394 and 3708 ns |
+| upper reader's threshold share  | 0.806     | 0.770     | 0.837     |
+| lower reader's threshold share  | 0.613     | 0.541     | 0.675     |
+| on-time, model and transistors  | 3431 and 3773 ns | 3419 and 3766 ns | 3305 and 3624 ns |
+| longest ramp that fires (model) | 21.3 us   | 11.5 us   | 38.7 us   |
 
-The model's on-time reads 8 to 9 % short, because it ends when the upper
+The model's on-time reads 9 % short, because it ends when the upper
 reader's output falls through half, and the driver chain holds the gate
-for a few hundred nanoseconds more.
+for a few hundred nanoseconds more. The longest ramp that fires is the
+model's false-trigger boundary for a 0 to 3.63 V ramp, whose model turns a
+gate fully on as soon as a reader's threshold is crossed. A reader that
+cannot fire on a rail at all enters the threshold sweep with a share of 0
+(the lower reader on a 1.2 V rail at ss -40 C).
 
 The model bench also prints the bias error (model against transistors at
-85 C), the leakage fit and its error at 3.3 V, and the false-trigger
-boundary.
+85 C) and the leakage fit and its error at 3.3 V.
 
 `make map` runs the model outside CI over temperatures and corners and
 checks each map with transistor runs. Its record, doc/model_map.md, and the
