@@ -536,10 +536,10 @@ its low rail, drawn beside the deep n-well of the readers. It takes the
 input's leakage linearly, so the output no longer rests on the load's gate
 drive. In a DC study of the upper reader alone (ff 85 C, 40 samples, VMID
 held at half, the input at twice the ramp's lag) the NMOS alone let the
-output sit 0.30 to 0.39 V over VMID up to 0.8 V of VDD33, a load of twice
-the width still 0.34 to 0.37 V, 1 MOhm in parallel 0.23 V at most, and
-300 kOhm 0.09 V at most. The firing threshold rose by 20 mV with 1.65 V
-on the half. On the extracted core the reader outputs stay within 32 mV of
+output sit near the top of its half up to 0.8 V of VDD33 (0.39 V over VMID
+there). A load of twice the width still let it reach 0.37 V, 1 MOhm in
+parallel 0.23 V, and 300 kOhm 0.09 V. The firing threshold rose by 30 mV
+with 1.0 V on the half and by 20 mV with 1.65 V. On the extracted core the reader outputs stay within 32 mV of
 their low rails on the 100 us ramp in 558 runs (tt, ss and ff, -40 and
 85 C, VDD18 0, 1.62 and 1.98 V, 30 samples each and nominal), and the clamp
 draws at most 0.034 uA. The powered-zap peak at ff -40 C went from 5.04 to
