@@ -378,6 +378,14 @@ wait at least 20 us after TEST falls before VDD33 ramps, which is about
 three times the longest release. The ramp bench holds the same 20 us wait
 at every corner in CI (ramp_current).
 
+The deck was run again on commit 5ed7d7c, with the readers' resistors, at
+waits of 0, 1 and 20 us, -40 and 85 C and VDD18 at 1.98 V (`signoff sim
+build/sheet_release.toml testrelease --corner tt,ss,ff`). The longest
+release was 8.5 us (ss -40 C, TEST falling as the ramp starts) and 7.6 us
+after a 20 us wait, and after a 20 us wait the ramp drew at most 0.026 uA
+(ss 85 C). The 20 us wait still holds, with a margin of 2.6 over that
+release.
+
 ## 7. Curves
 
 The curves of the macro are listed in the table below.
